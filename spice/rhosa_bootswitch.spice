@@ -28,21 +28,23 @@ xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xct top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * Top plate to gate, on while its own gate (pass) follows the input
 xpass_top gate pass top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
-xpass_follow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xpass_follow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, so xpass_up wins at turn-off
 * Held high by a narrow device so it turns the top switch off in hold
 xpass_up pass lift vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * First step: pass pulled low before the boost, so the gate rises to vdd
-xpass_down pass first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xpass_down pass first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate charges gently and the bottom plate stays put
+xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ damps the kick from lift when trk rises
 
 * Bottom plate to the input in the second step, to ground otherwise
 xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 xbot_p bottom boost_b in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
-xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate keeps up with the top plate at turn-off
+xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2 as=2 pd=9 ps=9 $ holds the plate while the gate charges from the top plate
 
 * GATE PULL-DOWN
 * The cascode keeps the lower device below vdd while the gate sits near 3 V.
 xcasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
-xdown mid drop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+xdown mid drop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ gentle, so pass rises before the top plate is pulled down
 
 * TURN-ON DELAY
 * Two stages with starved pull-ups into MOS capacitors hold the boost back by
@@ -56,7 +58,7 @@ xd2c vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7
 xd3p slow1_b slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd3n slow1_b slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd4p slow2 slow1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd4n slow2 slow1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd4n slow2 slow1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds the gate pull-down until the bottom plate is low
 xd4c vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7
 xd5p late_b slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd5n late_b slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -92,6 +94,7 @@ xg5n lift drop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=
 * PMOS, so off rises only once the gate is nearly at ground.
 xo1p low mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xo1n low mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xo1c vss low vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ load against the kick from mid when the gate boosts
 xo2p low_b low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xo2n low_b low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xo3p off low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68

@@ -1,0 +1,22 @@
+RHOSA front-end distortion at 63/128 of the sample rate
+
+.include spice/rhosa_analog.spice
+.include benches/frontend.inc
+.include benches/thd.stim.inc
+
+.save v(xana.top_p) v(xana.top_n)
+.tran 1n {stop_time} 0 5n
+
+.control
+run
+
+* One held sample a conversion, written for the spectrum post script
+let held = v(xana.top_n) - v(xana.top_p)
+echo "* held differential top-plate samples" > samples.txt
+foreach when $hold_times
+  meas tran sample find held at=$when
+  echo "$&sample" >> samples.txt
+end
+.endc
+
+.end

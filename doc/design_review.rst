@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed twice before the first transistors were drawn. The first
+round found R1 to R7, the second round the cases S1 to S4. Each finding is
+listed with its failing case, its severity, the fix and the test or run that
+covers it. A row whose test belongs to a part not built yet names that part,
+and the part is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ff and 1.89 V a bit plate left at 0.5 V by the previous code sees a
+       gate boosted to about 3 V while the input is 1.3 V, so Vgd reaches
+       2.35 V.
+     - blocker
+     - Two-step turn-on in the bootswitch: the gate goes to VDD first and the
+       boost follows after an internal delay of at least three plate time
+       constants. With plate parking (S4) every tracking phase now starts
+       from VREFP.
+     - stress bench, previous codes 256, 511, 512 and 767 each followed by
+       +FS, -FS and mid-scale, every corner.
+   * - R2
+     - Reset leaves the bottom plates floating near 0 V, so the first boost
+       after power-up overstresses the bit switches.
+     - major
+     - In reset dac_en is high and every plate is parked on VREFP; the first
+       cycle after reset is c15.
+     - stress bench, first sample at +FS and -FS after the supply ramp and
+       reset; logic reset test (logic part, pending).
+   * - R3
+     - With trk_in inverted, or the boost dead, the track and stress benches
+       still print a passing figure.
+     - major
+     - The track bench prints no figure unless the 2 us sample has the
+       input's sign and 80 % of its size; the stress bench prints none unless
+       every boosted gate rose 0.5 VDD above its input at every sampling
+       instant. Turn-off is exercised with the input held at 0.5 V and 1.3 V.
+     - planted fault inverted_trk, which must fail the tracking and
+       device_stress rows.
+   * - R4
+     - References and vcm applied ahead of vdda forward-bias the driver and
+       cmswitch PMOS wells.
+     - major
+     - Pin rule: references, vcm and inputs stay below vdda + 0.3 V. Every
+       bench ramps them together with vdda from 0 V.
+     - All benches ramp from 0 V. The out-of-CI run with references first and
+       a 10 us vdda ramp has not been made yet (datasheet part, pending).
+   * - R5
+     - No CPU budget for CI.
+     - major
+     - Run times are measured per bench and recorded in the README.
+     - README table of bench times at tt and the whole CI time.
+   * - R6
+     - The comparator sense against the SAR rule was not stated, so every
+       decision could be inverted.
+     - major
+     - cmp (outp) high clears the bit under trial, and outp is high when
+       top_p > top_n.
+     - convert bench, whose first code is 12; the model's charge-equation
+       case in the logic bench (model and logic parts, pending).
+   * - R7
+     - Budgets were sized at nominal capacitance and DAC settling was never
+       measured.
+     - minor
+     - Budgets per corner. The convert bench prints the largest settling
+       residue at a clk_cmp edge.
+     - convert bench residue_lsb at every corner; the cdac block bench for
+       the step that clears bit 9 and sets bit 8.
+   * - S1
+     - Reset asserted during boosted tracking raises dac_en while the gate is
+       still near 3 V, so the drivers pull the plates away from the input.
+     - major
+     - Each bootswitch reports a gate-low flag, and the drivers of both sides
+       are enabled only when dac_en is high and both flags are set. The same
+       holds at reset assertion.
+     - stress bench, reset asserted in the third tracking cycle at +FS and
+       at -FS.
+   * - S2
+     - A full-scale input edge during boosted tracking adds the switch drop
+       to the boost voltage.
+     - major
+     - The boost is budgeted with the drop of a full-scale edge included.
+     - stress bench, rising and falling full-scale edges in the third
+       tracking cycle.
+   * - S3
+     - Reset released while clk is low lets c0 start with the drivers still
+       enabled.
+     - major
+     - Reset release is synchronised to a rising clk edge, so a c15 falling
+       edge always precedes the first c0.
+     - Icarus test of the logic releasing reset in both clock halves and
+       near a rising edge, checking that trk_in and dac_en are never high
+       together.
+   * - S4
+     - With its gate at VDD a bit switch is a source follower and cannot
+       bring a low plate up to a high input before the boost.
+     - major
+     - After bit 0 is taken in c15, trk_cm closes and every bottom plate is
+       driven to VREFP until c0; reset parks the plates the same way.
+     - stress bench, previous codes 256 to 767 followed by +FS.
