@@ -1,10 +1,12 @@
-* rhosa_sar through Verilator and d_cosim, between the analog nodes clk, rst_n
-* and cmp_logic and the control sources src_* of the harness. The code leaves
+* rhosa_sar compiled by Verilator (make cosim), between the analog nodes clk,
+* rst_n and cmp_logic and the harness's control sources src_*. The code leaves
 * on data0..data9 and valid, for measures only.
 
 * BRIDGES AND MODEL
-* Every bridge and the model default to 1 ns; 100 ps keeps the logic's own
-* delay small against the buffers that follow.
+* Bridges and the model default to 1 ns of delay; 100 ps keeps the logic's own
+* delay small against the kit buffers that follow. Drive clk, rst_n and
+* cmp_logic from kit gates. An ideal source straight into an adc_bridge has
+* stopped ngspice with a timestep too small at a clock edge.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model logic_sar d_cosim simulation="$ROOT/build/rhosa_sar_cosim.so" delay=100p

@@ -1,0 +1,29 @@
+# Design notes
+
+## Departures from the architecture
+
+- **Gate-low flag on the bootswitch.** rhosa_bootswitch has one port more than the architecture lists, `off`, which is high once the boosted gate has been pulled to ground. In rhosa_analog the drivers of both arrays are enabled by `dac_en` and both flags together (`sky130_fd_sc_hd__and3_2`), so a reset asserted during boosted tracking cannot start the drivers while a gate is still near 3 V. The flag is taken from the cascode's lower node through a low-threshold inverter, so it rises only when the gate is nearly at ground.
+- **Input switches gated by dac_en.** Each side's `trk` is `trk_in` and not `dac_en` (`sky130_fd_sc_hd__and2b_1`). dac_en falls on the same clock edge that raises trk_in, and the gate keeps the switches open until the drivers are released.
+- **Parking on VREFP.** After bit 0 is taken in c15, and during reset, the logic closes trk_cm and drives every bottom plate of both arrays to VREFP (dac_p = dac_n = all ones) until c0. Every tracking phase therefore starts from the same plate pattern, whatever the previous code. Reset parks the plates the same way instead of driving code 0. The reason is below under the source-follower stall.
+- **Reset synchroniser.** rst_n asserts asynchronously and is released through two flops on the rising clock edge, so a c15 falling edge always comes before the first c0.
+- **Buffers.** Every logic output that reaches an analog block passes a `sky130_fd_sc_hd__buf_2` (or the and2b/and3 gates above) inside rhosa_analog.
+
+## Failures met and their fixes
+
+**Source-follower stall before the boost.** With its gate at VDD, a bit switch whose plate sits at 0.5 V below a 1.3 V input is a source follower. In a single-block run at ff_hot the MSB plate rose only from 0.5 V to 0.87 V in the 15 ns before the boost, so the boost would have put about 2.1 V across gate and plate. Lengthening the delay trades directly against tracking time. Parking every plate on VREFP before tracking removes the case: a plate then only has to fall towards the input, and an NMOS with its gate at VDD pulls a plate down at full drive.
+
+**Turn-off overstress from a fast bottom plate.** In the first stress run at tt (2.06 V) the boost capacitor's bottom plate was grounded within 0.3 ns at turn-off. The top plate followed at once, but the gate, which is discharged into the top plate through the pass PMOS, lagged by 0.4 V, and the pass node followed the bottom plate. The gate-drain voltage of the pass PMOS reached 2.06 V. The bottom plate is now discharged by a weak device (0.42/0.5 um), so the gate keeps up with the top plate.
+
+**Bottom plate pulled below ground.** With only the weak device holding it, the bottom plate was pulled to -0.47 V at ff_hot when the gate charged from the top plate in the first step, and to -0.1 V at turn-off when the cascode pulled the gate and top plate down. Both put more than 1.98 V across the bottom-plate PMOS. A strong hold device (4 um) now grounds the bottom plate during the first step only, the pass NMOS is long (0.5 um) so that pass rises before the top plate is pulled down, and the gate pull-down is gentler (0.42/0.3 um). The stress at ff_hot fell from 2.36 V to 1.98 V.
+
+**Kicks above the rail.** The `lift` edge at turn-on kicked the pass node 0.1 V above VDD while the gate sat slightly below ground (2.01 V at ff_hot), and the cascode's lower node kicked the flag inverter's output above VDD when the gate boosted. Small MOS capacitors on both nodes damp the kicks.
+
+**Trapezoidal ringing.** With ngspice's default trapezoidal integration the bootstrap's sub-nanosecond turn-off edges rang from step to step, showing false overstress of 2.06 V, and one stress run stopped with "timestep too small" on a comparator input device. Every bench now runs with Gear integration, set once in the sign-off configuration.
+
+**Time step capped by the print step.** A `.tran 0.1n` line caps ngspice's internal step at 0.1 ns, which made the stress bench ten times slower than needed. The benches use a 1 ns print step and a 5 ns maximum step, and the sources' breakpoints still place a point on every edge.
+
+**Comparator latch loading.** The SR latch of NAND gates, driven directly from the StrongARM's regeneration nodes, loaded them unequally depending on its state, and with alternating 0.1 mV inputs the comparator stuck on one answer. Two inverters per side now buffer the regeneration nodes.
+
+**Simulator tolerance against 0.2 mV decisions.** At ngspice's default tolerances the comparator bench decided every 0.2 mV input wrongly. The comparator bench runs at reltol = 1e-5 and vntol = 1e-9, the cdac bench at reltol = 1e-4, and the convert bench at reltol = 1e-4, where the LSB decisions are half an LSB from their thresholds.
+
+**cmswitch sizing.** Sizing the LVT NMOS from a 1 um test device overestimated its resistance three times (49 kohm um at W = 1 against 14.5 kohm um at W = 10 to 16). The LVT PMOS is not off at ss_cold, as the architecture assumed, but gives 3.8 kohm at W = 7.
