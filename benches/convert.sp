@@ -85,7 +85,8 @@ foreach expected $codes
     let weight = 2 * weight
   end
   let error = abs(code - $expected)
-  echo "conversion $&conversion: code $&code, expected $expected"
+  echo "code$&conversion = $&code"
+  echo "expected$&conversion = $expected"
   if error > error_lsb
     let error_lsb = error
   end

@@ -17,9 +17,9 @@ module rhosa_sar (
 );
 
   // RESET SYNCHRONISER
-  // Release takes effect just after a rising edge, which starts c15. Its falling
-  // edge then parks the array before the first c0, in whichever clock half
-  // rst_n was released.
+  // Two flops release the reset just after a rising edge, which starts c15.
+  // Its falling edge parks the array before the first c0, in whichever clock
+  // half rst_n was released.
   logic [1:0] reset_sync;
   logic       reset_n;
 

@@ -1,0 +1,93 @@
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
+BUILD    := build
+
+SAR_RTL  := rtl/rhosa_sar.sv
+COSIM    := $(BUILD)/rhosa_sar_cosim.so
+SYNTH    := $(BUILD)/rhosa_sar_synth.v
+GATES    := $(BUILD)/rhosa_sar.spice
+
+# Multi-power-domain and probe cells stay out of the netlist, as in the kit's flow
+DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+
+.PHONY: all cosim synth generated convert test clean
+.DELETE_ON_ERROR:
+
+STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
+GENERATED := spice/rhosa_cdac.spice $(STIMULI) benches/stress.probes.inc
+
+all: cosim synth generated
+
+cosim: $(COSIM)
+
+synth: $(GATES)
+
+generated: $(GENERATED)
+
+test:
+	tclsh tests/all.tcl
+
+# The whole converter at tt, printing the eight codes
+convert: all
+	signoff sim signoff/rhosa.toml convert --corner tt
+
+# GENERATED SOURCES
+# Committed beside their generators; CI rebuilds them and checks that
+# nothing changed.
+spice/rhosa_cdac.spice: scripts/gen_cdac.tcl
+	tclsh scripts/gen_cdac.tcl
+
+benches/%.stim.inc: benches/%.stim.tcl scripts/stimulus.tcl
+	tclsh scripts/stimulus.tcl $<
+
+benches/stress.probes.inc: scripts/stress_probes.tcl spice/rhosa_bootswitch.spice spice/rhosa_cmswitch.spice spice/rhosa_cdac.spice spice/rhosa_analog.spice
+	tclsh scripts/stress_probes.tcl
+
+# CO-SIMULATION LIBRARY
+# vlnggen names its output after the first source ending in .v, so the wrapper
+# is passed through a link of that name. It also exits 0 when Verilator or g++
+# fails, hence the checks on the output. --x-initial-edge gives the reset,
+# low from time zero, its falling edge on the first evaluation.
+$(COSIM): rtl/rhosa_sar_cosim.sv $(SAR_RTL)
+	mkdir -p $(BUILD)
+	rm -f $@ $(BUILD)/rhosa_sar_cosim_obj_dir/outputs.h
+	ln -sf ../rtl/rhosa_sar_cosim.sv $(BUILD)/rhosa_sar_cosim.v
+	cd $(BUILD) && ngspice vlnggen -- -sv --x-initial-edge -Wall -Wno-DECLFILENAME \
+		--top-module rhosa_sar_cosim rhosa_sar_cosim.v ../$(SAR_RTL) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(BUILD)/vlnggen.log; echo "cosim: vlnggen built no $@" >&2; exit 1; }
+	@ports="$$(grep -ho 'VL_DATA([^)]*)' $(BUILD)/rhosa_sar_cosim_obj_dir/inputs.h \
+		$(BUILD)/rhosa_sar_cosim_obj_dir/outputs.h | tr '\n' ' ')"; \
+	expected="VL_DATA(8,pins,2,0) VL_DATA(16,result,10,0) VL_DATA(,drive,23,0) "; \
+	if [ "$$ports" != "$$expected" ]; then \
+		rm -f $@; \
+		echo "cosim: ports of the library are '$$ports', benches/logic.inc expects '$$expected'" >&2; \
+		exit 1; \
+	fi
+
+# GATE-LEVEL NETLIST
+$(SYNTH): $(SAR_RTL)
+	mkdir -p $(BUILD)
+	yosys -q -l $(BUILD)/yosys.log -p " \
+		read_liberty -lib $(LIBERTY); \
+		read_slang -D SYNTHESIS --top rhosa_sar $(SAR_RTL); \
+		hierarchy -check -top rhosa_sar; \
+		synth -top rhosa_sar -flatten; \
+		dfflibmap -liberty $(LIBERTY) $(DONT_USE); \
+		abc -liberty $(LIBERTY) $(DONT_USE); \
+		opt_clean -purge; \
+		setundef -zero; \
+		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+		opt_clean -purge; \
+		check -assert; \
+		tee -o $(BUILD)/rhosa_sar_synth.stat stat -liberty $(LIBERTY); \
+		write_verilog -noattr -noexpr -nohex -nodec $@"
+
+$(GATES): $(SYNTH) tcl/netlist_to_spice.tcl
+	tclsh tcl/netlist_to_spice.tcl $(SYNTH) $(KIT_SPICE) $(LIBERTY) $@
+
+clean:
+	rm -rf $(COSIM) $(BUILD)/rhosa_sar_cosim.v $(BUILD)/rhosa_sar_cosim_obj_dir $(BUILD)/vlnggen.log \
+		$(SYNTH) $(GATES) $(BUILD)/rhosa_sar_synth.stat $(BUILD)/yosys.log
