@@ -54,12 +54,13 @@ xd1p trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=
 xd1n trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd2p slow1 trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd2n slow1 trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd2c vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7
+xd2c vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, about 80 fF once slow1 passes the threshold
 xd3p slow1_b slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd3n slow1_b slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd4p slow2 slow1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd4n slow2 slow1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds the gate pull-down until the bottom plate is low
-xd4c vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7
+xd4c vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, about 80 fF once slow2 passes the threshold
+xd4k vdd slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverted while slow2 is low, where the NMOS capacitor is not, so the falling slow1_b edge cannot kick slow2 far below ground
 xd5p late_b slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd5n late_b slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd6p late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
@@ -69,12 +70,14 @@ xd6n late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 p
 * first = trk and not late: gate to vdd
 xf1 first_a trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xf2 first late first_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xfirstc vss first_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ keeps the stack node from being kicked above vdd while both PMOS are off
 xf3 first trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xf4 first late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * boost = trk and late: bottom plate to the input
 xb1 boost_a trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xb2 boost late_b boost_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xboostc vss boost_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ keeps the stack node from being kicked above vdd while both PMOS are off
 xb3 boost trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xb4 boost late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xb5p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
@@ -83,6 +86,7 @@ xb5n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21
 * drop = neither trk nor late: gate to ground once the boost has left it
 xg1 drop_a trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xg2 drop late drop_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xdropc vss drop_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ keeps the stack node from being kicked above vdd while both PMOS are off
 xg3 drop trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xg4 drop late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xg5p lift drop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -6,6 +6,7 @@
 - **Input switches gated by dac_en.** Each side's `trk` is `trk_in` and not `dac_en` (`sky130_fd_sc_hd__and2b_1`). dac_en falls on the same clock edge that raises trk_in, and the gate keeps the switches open until the drivers are released.
 - **Parking on VREFP.** After bit 0 is taken in c15, and during reset, the logic closes trk_cm and drives every bottom plate of both arrays to VREFP (dac_p = dac_n = all ones) until c0. Every tracking phase therefore starts from the same plate pattern, whatever the previous code. Reset parks the plates the same way instead of driving code 0. The reason is below under the source-follower stall.
 - **Reset synchroniser.** rst_n asserts asynchronously and is released through two flops on the rising clock edge, so a c15 falling edge always comes before the first c0.
+- **Two output vectors for d_cosim.** The wrapper rhosa_sar_cosim has one input vector and two output vectors, `result` (valid and data) and `drive` (the controls of the analog core). The glue code that `ngspice vlnggen` compiles reads each output bit with a 32-bit shift, so in a test vector of 35 bits, bits 32 to 34 came out as copies of bits 0 to 2. The Makefile checks the port list of the built library against the one benches/logic.inc expects.
 - **Buffers.** Every logic output that reaches an analog block passes a `sky130_fd_sc_hd__buf_2` (or the and2b/and3 gates above) inside rhosa_analog.
 
 ## Failures met and their fixes
@@ -18,9 +19,13 @@
 
 **Kicks above the rail.** The `lift` edge at turn-on kicked the pass node 0.1 V above VDD while the gate sat slightly below ground (2.01 V at ff_hot), and the cascode's lower node kicked the flag inverter's output above VDD when the gate boosted. Small MOS capacitors on both nodes damp the kicks.
 
+**Device stress at ff_cold, three recorded attempts.** In the first whole sign-off run (schematic) the stress bench read 2.052 V at ff_cold against the specification's 1.98 V. Attempt 1: the stack nodes between the two series PMOS of the phase decode (first_a, boost_a, drop_a) floated while both devices were off and were kicked above vdd; a 1 x 1 um NMOS capacitor on each brought the figure to 2.005 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`). The worst device was then the second delay stage: when slow1_b falls, the channel charge of the long devices xd4n and xd4p kicks slow2 to -0.12 V while it sits at ground, where its NMOS delay capacitor is not inverted. Attempt 2: a 1 x 1 um PMOS capacitor on slow2, inverted while slow2 is low, gave 1.985 V at ff_cold and 1.961 V at ff_hot (slow2 still reaches -0.095 V). Attempt 3: the NMOS delay capacitor replaced by a 3 x 3 um PMOS one gave 1.983 V, but the node then has little capacitance when high: the rising slow1_b edge kicked slow2 to 1.98 V and it fell within a nanosecond, so `late` no longer held the gate pull-down back at turn-off. The design keeps attempt 2. The row stays on the pending list with its figure; a capacitor on slow2 that is inverted at both rails (NMOS and PMOS of equal size, with shorter delay devices to keep the delay) is the next step, to be taken with the tuning across corners.
+
 **Trapezoidal ringing.** With ngspice's default trapezoidal integration the bootstrap's sub-nanosecond turn-off edges rang from step to step, showing false overstress of 2.06 V, and one stress run stopped with "timestep too small" on a comparator input device. Every bench now runs with Gear integration, set once in the sign-off configuration.
 
 **Time step capped by the print step.** A `.tran 0.1n` line caps ngspice's internal step at 0.1 ns, which made the stress bench ten times slower than needed. The benches use a 1 ns print step and a 5 ns maximum step, and the sources' breakpoints still place a point on every edge.
+
+**Counter flip in the gate-level logic.** With trapezoidal integration and a 5 ns maximum step, the transistor-level counter of the synthesised logic once jumped from 13 to 15 about 0.9 ns after a clock edge. Gear integration, or 0.1 ns steps, counted correctly, so the flip was numerical. Gear is now set for every bench.
 
 **Comparator latch loading.** The SR latch of NAND gates, driven directly from the StrongARM's regeneration nodes, loaded them unequally depending on its state, and with alternating 0.1 mV inputs the comparator stuck on one answer. Two inverters per side now buffer the regeneration nodes.
 
