@@ -44,7 +44,9 @@ and the part is on the pending list.
        every boosted gate rose 0.5 VDD above its input at every sampling
        instant. Turn-off is exercised with the input held at 0.5 V and 1.3 V.
      - planted fault inverted_trk, which must fail the tracking and
-       device_stress rows.
+       device_stress rows. It fails tracking in the whole sign-off run; its
+       device_stress case is on the pending list, since that row is still
+       missed at ff_cold without the fault.
    * - R4
      - References and vcm applied ahead of vdda forward-bias the driver and
        cmswitch PMOS wells.
