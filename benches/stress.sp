@@ -34,6 +34,14 @@ echo "least boost over supply: $&least_boost"
 echo "worst device: $worst_device"
 if least_boost >= 0.5
   echo "worst_v = $&worst_v"
+* The same worst over each case's window of the record (stress.stim.tcl)
+  let slot = 1
+  foreach name $case_names
+    let window = (time ge $case_froms[$&slot]) * (time le $case_tos[$&slot])
+    let case_worst = vecmax(envelope * window)
+    echo "worst_v_$name = $&case_worst"
+    let slot = slot + 1
+  end
 else
   echo "no figure: a boosted gate stayed below 0.5 VDD above its input"
 end

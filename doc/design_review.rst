@@ -83,28 +83,38 @@ and the part is on the pending list.
      - Each bootswitch reports a gate-low flag, and the drivers of both sides
        are enabled only when dac_en is high and both flags are set. The same
        holds at reset assertion.
-     - stress bench, reset asserted in the third tracking cycle at +FS and
-       at -FS.
+     - Own row stress_reset_assert: the stress bench over the window where
+       reset is asserted in the third tracking cycle at +FS and at -FS,
+       every corner. Missed at ff_cold by the same delay node as R1's row
+       device_stress, and on the pending list.
    * - S2
      - A full-scale input edge during boosted tracking adds the switch drop
        to the boost voltage.
      - major
      - The boost is budgeted with the drop of a full-scale edge included.
-     - stress bench, rising and falling full-scale edges in the third
-       tracking cycle.
+     - Own row stress_input_edge: the stress bench over the window of the
+       rising and falling full-scale edges in the third tracking cycle,
+       every corner. Missed at ff_cold by the same delay node as
+       device_stress, and on the pending list.
    * - S3
      - Reset released while clk is low lets c0 start with the drivers still
        enabled.
      - major
      - Reset release is synchronised to a rising clk edge, so a c15 falling
        edge always precedes the first c0.
-     - Icarus test of the logic releasing reset in both clock halves and
-       near a rising edge, checking that trk_in and dac_en are never high
-       together.
+     - Own rows reset_release_order and reset_overlap: the reset bench runs
+       the Icarus reset testbench on the synthesised netlist, releasing reset
+       in both clock halves and near a rising edge, and counts the first c0
+       not preceded by c15's low half and the edges after which trk_in and
+       dac_en are high together. The same testbench runs on the RTL and the
+       netlist in make test.
    * - S4
      - With its gate at VDD a bit switch is a source follower and cannot
        bring a low plate up to a high input before the boost.
      - major
      - After bit 0 is taken in c15, trk_cm closes and every bottom plate is
        driven to VREFP until c0; reset parks the plates the same way.
-     - stress bench, previous codes 256 to 767 followed by +FS.
+     - Own row stress_previous_code: the stress bench over the window of
+       previous codes 256, 511, 512 and 767 followed by +FS, -FS and
+       mid-scale, every corner. Missed at ff_cold by the same delay node as
+       device_stress, and on the pending list.

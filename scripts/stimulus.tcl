@@ -11,6 +11,7 @@ namespace eval stimulus {
     variable order {}
     variable samples {}
     variable holds {}
+    variable cases {}
 }
 
 proc stimulus::signal {name value} {
@@ -28,6 +29,7 @@ proc stimulus::begin {ramp_time inp inn} {
     variable order {}
     variable samples {}
     variable holds {}
+    variable cases {}
     variable sine {}
     signal trk_cm 1
     signal trk_in 0
@@ -68,6 +70,17 @@ proc stimulus::park {when} {
         set_at $when dac_p$bit 1
         set_at $when dac_n$bit 1
     }
+}
+
+# Starts a named case of the bench: a window of the record from now, less
+# the four tracking cycles by which a conversion's inputs lead it, to the
+# start of the next case or the end. The first case starts at time zero.
+proc stimulus::case {name} {
+    variable cases
+    variable time
+    variable period
+    set from [expr {[llength $cases] == 0 ? 0.0 : max(0.0, $time - 4 * $period)}]
+    lappend cases $name $from
 }
 
 proc stimulus::wait {cycles} {
@@ -203,6 +216,22 @@ proc stimulus::write {path} {
             lappend words [format %.9g $value]
         }
         puts $channel "set $list = ( $words )"
+    }
+    # Case windows: names, starts and ends in seconds, as three lists in
+    # the same order; each case ends where the next begins, the last at
+    # the end of the record
+    variable cases
+    if {$cases ne {}} {
+        set names {}
+        set starts {}
+        foreach {name from} $cases {
+            lappend names $name
+            lappend starts [format %.9g $from]
+        }
+        set ends [concat [lrange $starts 1 end] [list [format %.9g $time]]]
+        puts $channel "set case_names = ( $names )"
+        puts $channel "set case_froms = ( $starts )"
+        puts $channel "set case_tos = ( $ends )"
     }
     puts $channel ".endc"
     puts $channel ".param ramp_time=[format %.9g $ramp]"

@@ -131,14 +131,19 @@ foreach net $nets {
     puts $channel ".save v($net)"
 }
 puts $channel ".control"
+puts $channel "* worst_v and its device over the whole record; envelope is the largest"
+puts $channel "* voltage across any pair at each time point, for the case windows"
 puts $channel "let worst_v = 0"
 puts $channel "set worst_device = none"
+puts $channel "let envelope = 0 * v(vdda)"
 foreach {a b device} $pairs {
-    puts $channel "let stress = vecmax(abs(v($a) - v($b)))"
-    puts $channel "if stress > worst_v"
-    puts $channel "  let worst_v = stress"
+    puts $channel "let stress = abs(v($a) - v($b))"
+    puts $channel "let peak = vecmax(stress)"
+    puts $channel "if peak > worst_v"
+    puts $channel "  let worst_v = peak"
     puts $channel "  set worst_device = \"$device $a $b\""
     puts $channel "end"
+    puts $channel "let envelope = (envelope + stress + abs(envelope - stress)) / 2"
 }
 puts $channel ".endc"
 close $channel
