@@ -13,7 +13,7 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff run signoff/rhosa.toml` on 2026-12-24 unless the run is named otherwise. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them.
+Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff run signoff/rhosa.toml` in the CI run on a clean clone on 2026-12-25. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them.
 
 | Row of the specification | Limit | Figure (schematic) | Where | Status |
 |---|---|---|---|---|
@@ -24,8 +24,13 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | dc_codes | at most 2 LSB | 0 LSB | every corner; largest residue 0.0046 LSB at ss_hot | met |
 | supply_current | at most 200 uA | 17.6 uA | tt (analog 9.2 uA, logic 8.4 uA) | met |
 | reference_current | none | 15.9 uA | tt | measured |
+| stress_previous_code (own row, design review R1 and S4) | at most 1.98 V | 1.982 V | ff_cold (tt 1.888, ss_cold 1.864, ss_hot 1.793, ff_hot 1.960) | missed, pending |
+| stress_input_edge (own row, design review S2) | at most 1.98 V | 1.982 V | ff_cold (tt 1.888, ss_cold 1.862, ss_hot 1.793, ff_hot 1.960) | missed, pending |
+| stress_reset_assert (own row, design review S1) | at most 1.98 V | 1.985 V | ff_cold (tt 1.889, ss_cold 1.858, ss_hot 1.793, ff_hot 1.961) | missed, pending |
+| reset_release_order (own row, design review S3) | 0 | 0 | synthesised netlist in Icarus, no analog corner | met |
+| reset_overlap (own row, design review S3) | 0 | 0 | synthesised netlist in Icarus, no analog corner | met |
 
-device_stress is missed by 5 mV at ff_cold: the second delay node of the bootswitch dips below ground when the first stage's output falls. The design notes keep the three attempts made so far.
+device_stress is missed by 5 mV at ff_cold: the second delay node of the bootswitch dips below ground when the first stage's output falls. The design notes keep the three attempts made so far. The rows marked as own rows are not in the specification; they are the project's own, and each judges one case of the design review. The three stress rows are the stress bench's worst figure taken over the time window of its case, and they miss at ff_cold for the same reason as device_stress.
 
 Rows not listed have no bench yet (model, agreement, logic and flow); they stand on the pending list, signoff/pending.
 
@@ -45,20 +50,21 @@ Both need `make all` first, which builds the co-simulation library and the gate-
 
 The project is judged by `signoff`, the sign-off tool installed on the machine; it is needed to run the benches and is not part of this repository. `signoff run signoff/rhosa.toml` runs every bench at every corner and judges the rows of the specification. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Bench run times at tt, one ngspice thread each. The five row benches were timed in the whole sign-off run of 2026-12-24, where eight benches ran at once on eight cores; the three block benches were timed alone with `signoff sim signoff/rhosa.toml BENCH --corner tt`. The block benches print their figures but judge no row, so `signoff run` leaves them out.
+Bench run times at tt, one ngspice thread each. The five row benches and the reset bench were timed in the whole sign-off run of the CI run of 2026-12-25, where eight benches ran at once on eight cores; the three block benches were timed alone with `signoff sim signoff/rhosa.toml BENCH --corner tt`. The block benches print their figures but judge no row, so `signoff run` leaves them out.
 
 | Bench | What it runs | Time at tt |
 |---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 14.6 min |
-| power | whole converter with the logic as kit cells at transistor level | 12.1 min |
-| convert | whole converter with the logic through d_cosim, eight codes | 10.0 min |
-| stress | front end through the cases R1 to R3 of the design review | 2.4 min |
-| track | front end, four full-scale steps | 2.0 min |
+| thd | front end, 128 held samples, spectrum post script | 12.9 min |
+| power | whole converter with the logic as kit cells at transistor level | 11.7 min |
+| convert | whole converter with the logic through d_cosim, eight codes | 10.2 min |
+| stress | front end through the cases R1 to R3 and S1, S2, S4 of the design review | 2.5 min |
+| track | front end, four full-scale steps | 1.5 min |
+| reset | synthesised logic in Icarus, reset testbench | 0.3 s |
 | comparator | rhosa_comparator alone | 6 s |
 | cdac | rhosa_cdac alone | 5 s |
 | cmswitch | rhosa_cmswitch alone | 1 s |
 
-The whole sign-off run took 31 min on eight cores (27 min for the rows, 4 min for the planted fault). The whole of CI on a clean clone, with installation, build, tests and sign-off, took @@CI@@.
+The whole sign-off run took 28 min on eight cores (25 min for the rows, 3 min for the planted fault). The whole of CI on a clean clone, with installation, build, tests and sign-off, took 28 min on eight cores, measured on 2026-12-25 (the machine already had the tools installed).
 
 ## Layout of the repository
 
