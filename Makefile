@@ -3,6 +3,8 @@ KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 BUILD    := build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 SAR_RTL  := rtl/rhosa_sar.sv
 COSIM    := $(BUILD)/rhosa_sar_cosim.so
@@ -12,19 +14,25 @@ GATES    := $(BUILD)/rhosa_sar.spice
 # Multi-power-domain and probe cells stay out of the netlist, as in the kit's flow
 DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
 
-.PHONY: all cosim synth generated convert test clean
+LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: all cosim synth generated layout layout-png convert test clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
 GENERATED := spice/rhosa_cdac.spice $(STIMULI) benches/stress.probes.inc
 
-all: cosim synth generated
+all: cosim synth generated layout
 
 cosim: $(COSIM)
 
 synth: $(GATES)
 
 generated: $(GENERATED)
+
+layout: $(LAYOUTS)
+
+layout-png: doc/rhosa_cmswitch_layout.png
 
 test:
 	tclsh tests/all.tcl
@@ -66,6 +74,21 @@ $(COSIM): rtl/rhosa_sar_cosim.sv $(SAR_RTL)
 		exit 1; \
 	fi
 
+# LAYOUT
+# Each layout/NAME.tcl runs in batch Magic inside $(BUILD)/layout and writes
+# NAME.gds there. Magic exits 0 after a script error, hence the check.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+		< /dev/null > $*.log 2>&1
+	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+# Committed pictures; CI does not redraw them
+doc/%_layout.png: $(BUILD)/layout/%.gds scripts/render_layout.py
+	$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout
+	$(PYTHON_EXE) scripts/render_layout.py $< $@
+
 # GATE-LEVEL NETLIST
 $(SYNTH): $(SAR_RTL)
 	mkdir -p $(BUILD)
@@ -90,4 +113,4 @@ $(GATES): $(SYNTH) tcl/netlist_to_spice.tcl
 
 clean:
 	rm -rf $(COSIM) $(BUILD)/rhosa_sar_cosim.v $(BUILD)/rhosa_sar_cosim_obj_dir $(BUILD)/vlnggen.log \
-		$(SYNTH) $(GATES) $(BUILD)/rhosa_sar_synth.stat $(BUILD)/yosys.log
+		$(SYNTH) $(GATES) $(BUILD)/rhosa_sar_synth.stat $(BUILD)/yosys.log $(BUILD)/layout
