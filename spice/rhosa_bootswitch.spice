@@ -33,34 +33,46 @@ xpass_follow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 a
 xpass_up pass lift vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * First step: pass pulled low before the boost, so the gate rises to vdd
 xpass_down pass first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate charges gently and the bottom plate stays put
-xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ damps the kick from lift when trk rises
+xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ damps the kick from lift when trk rises
 
-* Bottom plate to the input in the second step, to ground otherwise
-xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
-xbot_p bottom boost_b in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
+* Bottom plate to the input in the second step, to ground otherwise. The
+* input devices are narrow, so the plate rises no faster than pass can follow.
+xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xbot_p bottom boost_b in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate keeps up with the top plate at turn-off
 xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2 as=2 pd=9 ps=9 $ holds the plate while the gate charges from the top plate
 
 * GATE PULL-DOWN
 * The cascode keeps the lower device below vdd while the gate sits near 3 V.
 xcasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
-xdown mid drop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ gentle, so pass rises before the top plate is pulled down
+xdown mid drop down_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ short, so its channel charge cannot pull the gate below ground
+xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ gentle, so pass rises before the top plate is pulled down
 
 * TURN-ON DELAY
-* Two stages with starved pull-ups into MOS capacitors hold the boost back by
-* about 15 ns at ff, several plate time constants. Their pull-downs are
-* fast, so the gate falls within a few gate delays of trk.
+* Two minimum-length inverters, each starved through a long device whose gate
+* sits on a rail, into MOS capacitors, hold the boost back by about 15 ns at ff,
+* several plate time constants. The switching devices are short so that their
+* channel charge cannot kick the slow nodes past the rails, and each slow node
+* carries an NMOS and a PMOS capacitor, so it is loaded at both rails. The first
+* stage falls fast, so the gate falls within a few gate delays of trk; the
+* second falls slowly, holding the gate pull-down until the bottom plate is low.
 xd1p trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd1n trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd2p slow1 trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd2s up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starving resistor
+xd2u vss up1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ holds the source node at vdd against the gate's kick
+xd2p slow1 trk_b up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd2n slow1 trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd2c vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, about 80 fF once slow1 passes the threshold
+xd2c vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, inverted while slow1 is high
+xd2k vdd slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverted while slow1 is low
 xd3p slow1_b slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd3n slow1_b slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd4p slow2 slow1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd4n slow2 slow1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds the gate pull-down until the bottom plate is low
-xd4c vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, about 80 fF once slow2 passes the threshold
-xd4k vdd slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverted while slow2 is low, where the NMOS capacitor is not, so the falling slow1_b edge cannot kick slow2 far below ground
+xd4s up2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starving resistor
+xd4u vss up2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ holds the source node at vdd against the gate's kick
+xd4p slow2 slow1_b up2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd4n slow2 slow1_b down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd4t down2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starving resistor
+xd4c vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.5 as=1.5 pd=7 ps=7 $ delay capacitor, inverted while slow2 is high
+xd4k vdd slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverted while slow2 is low
 xd5p late_b slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd5n late_b slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd6p late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
@@ -70,7 +82,8 @@ xd6n late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 p
 * first = trk and not late: gate to vdd
 xf1 first_a trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xf2 first late first_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
-xfirstc vss first_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ keeps the stack node from being kicked above vdd while both PMOS are off
+xfirstc vss first_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ keeps the stack node from being kicked above vdd while both PMOS are off
+xfirstk vdd first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverted while first is low, against the kick from trk_b
 xf3 first trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xf4 first late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
@@ -94,11 +107,12 @@ xg5n lift drop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=
 
 * GATE-LOW FLAG
 * off is taken from the cascode's lower node, which falls only while the
-* pull-down conducts. The first inverter's threshold is set low with a long
-* PMOS, so off rises only once the gate is nearly at ground.
-xo1p low mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* pull-down conducts. The first inverter's threshold is set low with a
+* starved PMOS, so off rises only once the gate is nearly at ground.
+xo1s low_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starving resistor
+xo1p low mid low_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ short, so its channel charge cannot kick low above vdd
 xo1n low mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xo1c vss low vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ load against the kick from mid when the gate boosts
+xo1c vss low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ load against the kick from mid when the gate boosts
 xo2p low_b low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xo2n low_b low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xo3p off low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.42 as=0.42 pd=2.68 ps=2.68
