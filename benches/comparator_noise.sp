@@ -1,0 +1,112 @@
+rhosa_comparator input-referred noise, an estimate from .noise in the integration phase
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vcm cm 0 0.9
+
+* TIMING COPY
+* A free-running comparator with both inputs at 0.9 V gives the integration
+* time and the voltage of the integration nodes halfway through it.
+vclock clock_src 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+rclock clock_src clock 100
+xclkbuf clock 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
+rtimep cm timep 300
+rtimen cm timen 300
+xplatep timep 0 sky130_fd_pr__cap_mim_m3_1 w=69 l=69
+xplaten timen 0 sky130_fd_pr__cap_mim_m3_1 w=69 l=69
+xtime timep timen clk time_outp time_outn vdd 0 rhosa_comparator
+xtime_nextp time_outp 0 0 vdig vdig time_nextp sky130_fd_sc_hd__buf_1
+xtime_nextn time_outn 0 0 vdig vdig time_nextn sky130_fd_sc_hd__buf_1
+
+* NOISE COPY
+* The integration phase has no DC operating point: with clk held high the
+* latch settles and the pair falls into triode at a sixth of its current.
+* The bench therefore holds this copy's integration nodes at the timing
+* copy's mid-integration voltage, which keeps the pair saturated at its
+* integration current, and reads the drain currents through noiseless
+* sensors (1 V per mA). The inputs are driven directly, so the 300 ohm of
+* the timing copy adds no noise of its own.
+xheld vdig 0 0 vdig vdig clk_high sky130_fd_sc_hd__buf_2
+vinput noisep cm dc 0 ac 1
+xnoise noisep cm clk_high noise_outp noise_outn vdd 0 rhosa_comparator
+xnoise_nextp noise_outp 0 0 vdig vdig noise_nextp sky130_fd_sc_hd__buf_1
+xnoise_nextn noise_outn 0 0 vdig vdig noise_nextn sky130_fd_sc_hd__buf_1
+vhold hold 0 dc {vdd - 0.45} $ set to the measured level before .noise
+vholdp hold xnoise.dinp 0
+vholdn hold xnoise.dinn 0
+hsensep sense_p 0 vholdp 1k
+hsense sense sense_p vholdn -1k
+
+* ngspice refuses .noise under KLU, so the sparse solver is set.
+.option sparse
+
+.control
+save v(clk) v(xtime.setn) v(xtime.rstn) v(xtime.dinp) v(xtime.dinn) v(vdd)
+save @m.xtime.xinp.msky130_fd_pr__nfet_01v8[id]
+
+* INTEGRATION TIME
+* From the second clock edge to the moment the latch nodes fall 0.1 V below
+* vdd, where the regeneration pair has taken over from the input pair.
+tran 0.005n 100n 0 0.02n
+let supply = v(vdd)[0]
+let half = supply / 2
+let latch_level = supply - 0.1
+let latch = (v(xtime.setn) + v(xtime.rstn)) / 2
+let nodes = (v(xtime.dinp) + v(xtime.dinn)) / 2
+meas tran edge_at when v(clk)=$&half rise=2
+meas tran end_at when latch=$&latch_level fall=1 from=$&edge_at
+let integration_ns = (end_at - edge_at) * 1e9
+let middle_at = (edge_at + end_at) / 2
+meas tran hold_v find nodes at=$&middle_at
+meas tran integration_current find @m.xtime.xinp.msky130_fd_pr__nfet_01v8[id] at=$&middle_at
+set integration_current = "$&integration_current"
+let bandwidth = 1 / (2 * (end_at - edge_at))
+let bandwidth_mhz = bandwidth / 1e6
+print integration_ns bandwidth_mhz hold_v
+alter vhold dc = $&hold_v
+set bandwidth = "$&bandwidth"
+delete all
+
+* NOISE
+* The integrate-and-dump window passes white noise with an equivalent
+* bandwidth of 1 / (2 T), counted from the 1 kHz bin of a 1024-point record
+* at 1 MS/s. One side's current is analysed first to see the pair and the
+* tail make noise, since the tail drops out of the difference.
+* The held copy must carry the timing copy's pair current to stand for it.
+op
+let current_ratio = i(vholdp) / $integration_current
+print i(vholdp) i(vholdn) current_ratio
+set current_ok = "$&current_ratio"
+noise v(sense_p) vinput dec 20 1k $bandwidth 1
+let single_pair = inoise_total.m.xnoise.xinp.msky130_fd_pr__nfet_01v8
+let single_tail = inoise_total.m.xnoise.xtail.msky130_fd_pr__nfet_01v8
+let single_total = inoise_total
+print single_total single_pair single_tail
+let single_ok = (single_pair gt 0) and (single_tail gt 0)
+set single_ok = "$&single_ok"
+
+noise v(sense) vinput dec 20 1k $bandwidth 1
+foreach device xinp xinn xtail xregp xregn
+  print inoise_total.m.xnoise.{$device}.msky130_fd_pr__nfet_01v8
+end
+foreach device xloadp xloadn xresetp xresetn xresets xresetr
+  print inoise_total.m.xnoise.{$device}.msky130_fd_pr__pfet_01v8
+end
+let pair = sqrt(inoise_total.m.xnoise.xinp.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xnoise.xinn.msky130_fd_pr__nfet_01v8^2)
+let pair_share = (pair / inoise_total)^2
+print pair_share
+
+if $current_ok lt 0.8 or $current_ok gt 1.25
+  echo "Error: the held pair carries $current_ok of its integration current"
+else
+if $single_ok eq 0 or pair_share lt 0.5
+  echo "Error: the input pair or the tail makes no noise"
+else
+  let noise_mv = inoise_total * 1000
+  print noise_mv
+end
+end
+.endc
+
+.end
