@@ -16,7 +16,7 @@ DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim synth generated layout layout-png convert test clean
+.PHONY: all cosim synth generated layout layout-png convert test crossings convergence clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
@@ -40,6 +40,16 @@ test:
 # The whole converter at tt, printing the eight codes
 convert: all
 	signoff sim signoff/rhosa.toml convert --corner tt
+
+# thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold, outside CI
+# (about three hours of CPU)
+convergence: all
+	tclsh scripts/convergence.tcl
+
+# Stress, track and convert at the crossings of the supply, process and
+# passive corners, outside CI (about an hour of CPU)
+crossings: all
+	tclsh scripts/crossings.tcl
 
 # GENERATED SOURCES
 # Committed beside their generators; CI rebuilds them and checks that

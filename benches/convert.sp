@@ -51,7 +51,7 @@ vinn src_inn 0 pwl(0 0 {ramp_time} {0.9 - v0 / 2}
 + {t5} {0.9 - v4 / 2} {t5 + 1n} {0.9 - v5 / 2} {t6} {0.9 - v5 / 2} {t6 + 1n} {0.9 - v6 / 2}
 + {t7} {0.9 - v6 / 2} {t7 + 1n} {0.9 - v7 / 2})
 
-.save v(inp) v(inn) v(vrefp) v(vrefn) v(xana.clk_cmp_buf) v(src_trk_in)
+.save v(inp) v(inn) v(vrefp_source) v(vrefn_source) v(xana.clk_cmp_buf) v(src_trk_in)
 + v(xana.bpp0) v(xana.bpp1) v(xana.bpp2) v(xana.bpp3) v(xana.bpp4) v(xana.bpp5) v(xana.bpp6)
 + v(xana.bpp7) v(xana.bpp8) v(xana.bpp9) v(xana.bppd)
 + v(xana.bpn0) v(xana.bpn1) v(xana.bpn2) v(xana.bpn3) v(xana.bpn4) v(xana.bpn5) v(xana.bpn6)
@@ -61,6 +61,12 @@ vinn src_inn 0 pwl(0 0 {ramp_time} {0.9 - v0 / 2}
 
 .control
 run
+.endc
+
+* Device stress over the whole record, with every control from the logic
+.include benches/stress.probes.inc
+
+.control
 set codes = ( 12 1011 150 873 300 723 450 573 )
 let lsb = 1.6 / 1024
 
@@ -95,17 +101,18 @@ end
 
 * SETTLING RESIDUE
 * Every bottom plate is driven to a reference, so its distance from the
-* nearer reference just before a comparator edge is its settling error. The
+* nearer reference source just before a comparator edge is its settling
+* error, including any droop of the reference lines. The
 * weighted sum of these errors, over the array's 1025 units, is the residue
 * on the top plates, in LSB of the input.
-let error_p = v(xana.bppd) - v(vrefn)
-let error_n = v(xana.bpnd) - v(vrefp)
+let error_p = v(xana.bppd) - v(vrefn_source)
+let error_n = v(xana.bpnd) - v(vrefp_source)
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9
   let high = v(xana.bpp$bit) gt 0.9
-  let error_p = error_p + weight * (v(xana.bpp$bit) - high * v(vrefp) - (1 - high) * v(vrefn))
+  let error_p = error_p + weight * (v(xana.bpp$bit) - high * v(vrefp_source) - (1 - high) * v(vrefn_source))
   let high = v(xana.bpn$bit) gt 0.9
-  let error_n = error_n + weight * (v(xana.bpn$bit) - high * v(vrefp) - (1 - high) * v(vrefn))
+  let error_n = error_n + weight * (v(xana.bpn$bit) - high * v(vrefp_source) - (1 - high) * v(vrefn_source))
   let weight = 2 * weight
 end
 let residue = (error_p - error_n) / (1025 * lsb)
@@ -123,6 +130,8 @@ end
 
 echo "error_lsb = $&error_lsb"
 echo "residue_lsb = $&residue_lsb"
+echo "stress worst device: $worst_device"
+echo "stress_v = $&worst_v"
 .endc
 
 .end

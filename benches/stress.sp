@@ -4,8 +4,12 @@ RHOSA front-end device stress
 .include benches/frontend.inc
 .include benches/stress.stim.inc
 
+* At the default tolerance the Miller kicks on the small logic nodes read
+* about 60 mV low at ff_cold.
+.option reltol=1e-4
+
 .save v(inp) v(inn) v(vdda) v(xana.xboot_p.gate) v(xana.xboot_n.gate)
-.tran 1n {stop_time} 0 5n
+.tran 1n {stop_time} 0 20n
 
 .control
 run

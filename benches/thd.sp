@@ -5,7 +5,7 @@ RHOSA front-end distortion at 63/128 of the sample rate
 .include benches/thd.stim.inc
 
 .save v(xana.top_p) v(xana.top_n)
-.tran 1n {stop_time} 0 5n
+.tran 1n {stop_time} 0 20n
 
 .control
 run

@@ -5,7 +5,7 @@ RHOSA front-end tracking error after 250 ns
 .include benches/track.stim.inc
 
 .save v(inp) v(inn) v(xana.top_p) v(xana.top_n)
-.tran 1n {stop_time} 0 5n
+.tran 1n {stop_time} 0 20n
 
 .control
 run

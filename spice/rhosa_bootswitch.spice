@@ -56,6 +56,12 @@ xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.21 as=0.21 
 * carries an NMOS and a PMOS capacitor, so it is loaded at both rails. The first
 * stage falls fast, so the gate falls within a few gate delays of trk; the
 * second falls slowly, holding the gate pull-down until the bottom plate is low.
+* Each fast node that drives only small gates is loaded at both rails, so
+* the Miller kick of its driver's input edge stays within the rails.
+xtrkn vss trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xtrkp vdd trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xtrkbn vss trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xtrkbp vdd trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xd1p trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd1n trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xd2s up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starving resistor
@@ -104,6 +110,8 @@ xg3 drop trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.
 xg4 drop late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xg5p lift drop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xg5n lift drop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xliftn vss lift vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xliftp vdd lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * GATE-LOW FLAG
 * off is taken from the cascode's lower node, which falls only while the

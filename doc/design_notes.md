@@ -21,6 +21,16 @@
 
 **Device stress at ff_cold, three recorded attempts.** In the first whole sign-off run (schematic) the stress bench read 2.052 V at ff_cold against the specification's 1.98 V. Attempt 1: the stack nodes between the two series PMOS of the phase decode (first_a, boost_a, drop_a) floated while both devices were off and were kicked above vdd; a 1 x 1 um NMOS capacitor on each brought the figure to 2.005 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`). The worst device was then the second delay stage: when slow1_b falls, the channel charge of the long devices xd4n and xd4p kicks slow2 to -0.12 V while it sits at ground, where its NMOS delay capacitor is not inverted. Attempt 2: a 1 x 1 um PMOS capacitor on slow2, inverted while slow2 is low, gave 1.985 V at ff_cold and 1.961 V at ff_hot (slow2 still reaches -0.095 V). Attempt 3: the NMOS delay capacitor replaced by a 3 x 3 um PMOS one gave 1.983 V, but the node then has little capacitance when high: the rising slow1_b edge kicked slow2 to 1.98 V and it fell within a nanosecond, so `late` no longer held the gate pull-down back at turn-off. The design keeps attempt 2; the whole sign-off run of 2026-12-24 read 1.985 V at ff_cold, 1.961 V at ff_hot and at most 1.889 V at the other corners. The stress bench also prints the same worst over the window of each case (power-up, previous code, input edge, reset assertion), which the project's own rows judge; at ff_cold each window read between 1.982 V and 1.985 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`), and in a direct ngspice run of that deck with the delay node's two pairs printed beside the window maximum, the largest voltage in every window was across the PMOS between slow2 and vdda. The row and the three own stress rows stay on the pending list with their figures; a capacitor on slow2 that is inverted at both rails (NMOS and PMOS of equal size, with shorter delay devices to keep the delay) is the next step, to be taken with the tuning across corners.
 
+**Device stress, the delay cell rebuilt.** The capacitor attempts above could not stop the kick, because its source was the channel charge of the long switching devices themselves. The delay cell was rebuilt, and its attempts are counted afresh. Every figure below is from the schematic, in `signoff sim signoff/rhosa.toml stress` runs at the corner named.
+
+- Attempt 1 made each delay stage a minimum-length inverter, starved through a separate long device whose gate sits on a rail, with an NMOS and a PMOS capacitor on each slow node. slow1 and slow2 then stayed within 8 mV of the rails, and ff_cold read 1.962 V. The worst device became the pass PMOS at the first tracking edge. The `lift` edge kicked pass 50 mV above vdda while the channel charge of the gate pull-down (0.42/0.3 um) held the gate 22 mV below ground.
+- Attempt 2 split the pull-down the same way, as a short switch over a long starving device with its gate on vdd. It also doubled the pass node's MOS capacitor, put NMOS capacitors on the starved inverters' source nodes (kicked 65 mV above vdda) and a PMOS capacitor on `first`, and doubled the capacitors on first_a and on the flag node. ff_cold read 1.940 V. The worst device was then the flag inverter, whose long PMOS (0.42/1 um) kicked `low` 52 mV above vdda when the gate boosted.
+- Attempt 3 split that PMOS into a short device over a long starving one. ff_cold read 1.939 V, but ff_hot read 1.975 V. There, at the boost edge, the heavier pass node lagged the bottom plate by 0.26 V, and the pass PMOS saw 1.975 V. Narrower bottom-plate input devices (xbot_n 0.5 um, xbot_p 1 um) slow the bottom plate's rise to what pass can follow. The two rejected sizes were run as variants of the stress deck at both fast corners (1.956 V at ff_hot with the pass capacitor at its old size). The design keeps attempt 3 with the narrow devices: 1.939 V at ff_cold, 1.937 V at ff_hot, 1.855 V at tt, 1.837 V at ss_cold and 1.764 V at ss_hot. The turn-on delay from trk to late is 9.2 to 9.5 ns at ff_cold and 12.1 to 12.5 ns at ff_hot, and the boost is at least 0.90 VDD at every corner.
+
+The remaining dips are below the delay cell. The gate itself dips 46 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance. We accepted that, since it is the boosted gate and the figure holds 40 mV inside the specification's limit.
+
+**Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
+
 **Bench variable names.** ngspice's control language read `$&case_index` inside a vector index as `$&case` followed by `_index`, and the first case-window run of the stress bench gave no window figures. The index variable is now `slot`, with no underscore.
 
 **Trapezoidal ringing.** With ngspice's default trapezoidal integration the bootstrap's sub-nanosecond turn-off edges rang from step to step, showing false overstress of 2.06 V, and one stress run stopped with "timestep too small" on a comparator input device. Every bench now runs with Gear integration, set once in the sign-off configuration.
