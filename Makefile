@@ -108,7 +108,7 @@ $(SYNTH): $(SAR_RTL)
 		tee -o $(BUILD)/rhosa_sar_synth.stat stat -liberty $(LIBERTY); \
 		write_verilog -noattr -noexpr -nohex -nodec $@"
 
-$(GATES): $(SYNTH) tcl/netlist_to_spice.tcl
+$(GATES): $(SYNTH) tcl/netlist_to_spice.tcl $(KIT_SPICE)
 	tclsh tcl/netlist_to_spice.tcl $(SYNTH) $(KIT_SPICE) $(LIBERTY) $@
 
 clean:

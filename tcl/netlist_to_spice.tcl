@@ -3,34 +3,191 @@ package require Tcl 8.6
 namespace eval netlist_to_spice {
     variable supply {vddd vssd}
     variable rails {VPWR vddd VPB vddd VGND vssd VNB vssd}
+    variable suffixes {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
 proc netlist_to_spice::fail {message} {
     return -code error -errorcode {NETLIST_TO_SPICE} $message
 }
 
-# KIT PINS
-# Returns a dict from cell name to its pin list, joining '+' continuation lines.
-proc netlist_to_spice::kit_pins {path} {
+# KIT CELLS
+# Returns a dict from cell name to its pins and its body, a list of device
+# lines with their line numbers. Continuation lines are joined, and comments
+# are dropped (whole lines after '*', and the rest of a line after " $" or " ;").
+proc netlist_to_spice::kit_cells {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set pins [dict create]
-    set current {}
+
+    set statements {}
+    set number 0
     foreach line [split [string map {"\r" ""} $text] "\n"] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> cell rest]} {
-            set current $cell
-            dict set pins $cell [regexp -all -inline {\S+} $rest]
-        } elseif {$current ne "" && [regexp {^\+\s*(.*)$} $line -> rest]} {
-            dict set pins $current [concat [dict get $pins $current] [regexp -all -inline {\S+} $rest]]
+        incr number
+        regsub {\s[$;].*$} $line "" line
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                fail "$path line $number: continuation line with nothing before it"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
         } else {
-            set current {}
+            lappend statements [list $number $line]
         }
     }
-    if {[dict size $pins] == 0} {
+
+    set cells [dict create]
+    set cell {}
+    foreach statement $statements {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$cell ne ""} {
+                    fail "$path line $number: .subckt inside $cell"
+                }
+                set cell [lindex $words 1]
+                set pins [lrange $words 2 end]
+                if {$cell eq ""} {
+                    fail "$path line $number: .subckt without a name"
+                }
+                if {[dict exists $cells $cell]} {
+                    fail "$path line $number: $cell is defined twice"
+                }
+                if {[lsearch -glob $pins *=*] >= 0} {
+                    fail "$path line $number: parameters on .subckt $cell are not supported"
+                }
+                dict set cells $cell [dict create pins $pins body {}]
+            }
+            .ends {
+                if {$cell eq ""} {
+                    fail "$path line $number: .ends outside a subcircuit"
+                }
+                set cell {}
+            }
+            default {
+                if {$cell eq ""} {
+                    fail "$path line $number: unexpected line outside a subcircuit: $line"
+                }
+                dict update cells $cell entry {
+                    dict lappend entry body [list $number $line]
+                }
+            }
+        }
+    }
+    if {$cell ne ""} {
+        fail "$path ends inside $cell"
+    }
+    if {[dict size $cells] == 0} {
         fail "$path holds no .subckt"
     }
-    return $pins
+    return $cells
+}
+
+# SPICE NUMBERS
+# The kit's models run under scale=1u, so a length reads in um once its
+# suffix is applied (w=650000u is 0.65 um).
+proc netlist_to_spice::spice_number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([a-z]*)$} \
+            $text -> mantissa suffix]} {
+        fail "\"$text\" is not a number"
+    }
+    set suffix [string tolower $suffix]
+    if {![dict exists $suffixes $suffix]} {
+        fail "\"$text\" has an unknown suffix \"$suffix\""
+    }
+    return [expr {double($mantissa) * [dict get $suffixes $suffix]}]
+}
+
+# KIT DEVICES
+# A transistor gains estimated junction areas, with each diffusion taken as
+# 0.5 um long as on the project's schematics: ad = as = 0.5 w and
+# pd = ps = 2 w + 1, in um2 and um. Resistors and diodes keep the kit's own
+# geometry.
+proc netlist_to_spice::device {line} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set name [lindex $words 0]
+    if {![string match -nocase x* $name]} {
+        fail "not an instance of a kit device: $line"
+    }
+    set first [lsearch -glob $words *=*]
+    if {$first < 0} {
+        set first [llength $words]
+    }
+    set model [string tolower [lindex $words $first-1]]
+    set nodes [lrange $words 1 $first-2]
+    set parameters [dict create]
+    foreach word [lrange $words $first end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([^=]+)$} $word -> key value]} {
+            fail "unreadable parameter \"$word\" in: $line"
+        }
+        set key [string tolower $key]
+        if {[dict exists $parameters $key]} {
+            fail "parameter $key is given twice in: $line"
+        }
+        dict set parameters $key $value
+    }
+
+    if {[regexp {^sky130_fd_pr__(special_)?[np]fet_} $model]} {
+        set allowed {w l}
+        set node_count 4
+    } elseif {[regexp {^sky130_fd_pr__res_} $model]} {
+        set allowed {w l}
+        set node_count 2
+    } elseif {[regexp {^sky130_fd_pr__diode_} $model]} {
+        set allowed {area perim}
+        set node_count 2
+    } else {
+        fail "$model is not a kit device that the converter knows, in: $line"
+    }
+    if {[llength $nodes] != $node_count} {
+        fail "$name has [llength $nodes] nodes, and $model takes $node_count, in: $line"
+    }
+    foreach key $allowed {
+        if {![dict exists $parameters $key]} {
+            fail "$name has no $key, in: $line"
+        }
+        spice_number [dict get $parameters $key]
+    }
+    foreach key [dict keys $parameters] {
+        if {$key ni $allowed} {
+            fail "$name has parameter $key, which the converter does not handle, in: $line"
+        }
+    }
+    if {$node_count == 2} {
+        return [join $words]
+    }
+
+    set width [spice_number [dict get $parameters w]]
+    if {$width <= 0} {
+        fail "$name has a width of [dict get $parameters w], in: $line"
+    }
+    set area [format %.9g [expr {0.5 * $width}]]
+    set perimeter [format %.9g [expr {2 * $width + 1}]]
+    return "[join $words] ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# Returns the project's copy of a kit cell under a new name
+proc netlist_to_spice::cell_subcircuit {name cell kit} {
+    if {![dict exists $kit $cell]} {
+        fail "cell $cell is not in the kit's SPICE"
+    }
+    set body [dict get $kit $cell body]
+    if {[llength $body] == 0} {
+        fail "kit cell $cell has no devices"
+    }
+    set lines [list ".subckt $name [join [dict get $kit $cell pins]]"]
+    foreach entry $body {
+        lassign $entry number line
+        if {[catch {device $line} result]} {
+            fail "kit cell $cell, line $number: $result"
+        }
+        lappend lines $result
+    }
+    lappend lines .ends
+    return $lines
 }
 
 # PIN DIRECTIONS
@@ -365,6 +522,7 @@ proc netlist_to_spice::convert {model kit directions source generator} {
         dict set sources [string tolower $name] "supply $name"
     }
     set instance_names [dict create]
+    set copies [dict create]
     set lines {}
     foreach instance [dict get $model instances] {
         lassign $instance cell name connections
@@ -383,9 +541,11 @@ proc netlist_to_spice::convert {model kit directions source generator} {
             fail "instances $name and [dict get $instance_names $key] both become $spice_name"
         }
         dict set instance_names $key $name
+        set copy [dict get $model module]_[string range $cell [string length sky130_fd_sc_hd__] end]
+        dict set copies $cell $copy
 
         set nodes {}
-        foreach pin [dict get $kit $cell] {
+        foreach pin [dict get $kit $cell pins] {
             set reference {}
             set connected [dict exists $connections $pin]
             if {$connected} {
@@ -413,7 +573,7 @@ proc netlist_to_spice::convert {model kit directions source generator} {
         if {[dict size $connections]} {
             fail "instance $name connects [join [dict keys $connections] {, }], which $cell does not have"
         }
-        lappend lines "$spice_name [join $nodes] $cell"
+        lappend lines "$spice_name [join $nodes] $copy"
     }
 
     foreach port $ports {
@@ -427,7 +587,11 @@ proc netlist_to_spice::convert {model kit directions source generator} {
         "* Do not edit: rebuild it with make synth." \
         "" \
         ".subckt [dict get $model module] [join [concat $ports $supply]]"]
-    return [join [concat $header $lines [list ".ends"]] "\n"]\n
+    set cells [list "" "* Kit cells, each diffusion estimated 0.5 um long"]
+    foreach cell [lsort [dict keys $copies]] {
+        lappend cells "" {*}[cell_subcircuit [dict get $copies $cell] $cell $kit]
+    }
+    return [join [concat $header $lines [list ".ends"] $cells] "\n"]\n
 }
 
 proc netlist_to_spice::main {arguments} {
@@ -439,7 +603,7 @@ proc netlist_to_spice::main {arguments} {
     set text [read $handle]
     close $handle
     set model [parse $text]
-    set spice [convert $model [kit_pins $kit_path] [liberty_directions $liberty_path] \
+    set spice [convert $model [kit_cells $kit_path] [liberty_directions $liberty_path] \
         $netlist_path tcl/netlist_to_spice.tcl]
     set temporary $output_path.tmp
     set handle [open $temporary w]
