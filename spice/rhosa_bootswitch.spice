@@ -33,13 +33,13 @@ xpass_follow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 a
 xpass_up pass lift vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * First step: pass pulled low before the boost, so the gate rises to vdd
 xpass_down pass first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate charges gently and the bottom plate stays put
-xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ damps the kick from lift when trk rises
+xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ damps the kick from lift when trk rises
 
 * Bottom plate to the input in the second step, to ground otherwise. The
 * input devices are narrow, so the plate rises no faster than pass can follow.
 xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xbot_p bottom boost_b in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
-xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ slow, so the gate keeps up with the top plate at turn-off
+xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ gentle, so the gate keeps up with the top plate at turn-off, yet holds the plate when the gate pull-down drags the top plate
 xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2 as=2 pd=9 ps=9 $ holds the plate while the gate charges from the top plate
 
 * GATE PULL-DOWN

@@ -27,6 +27,8 @@
 - Attempt 2 split the pull-down the same way, as a short switch over a long starving device with its gate on vdd. It also doubled the pass node's MOS capacitor, put NMOS capacitors on the starved inverters' source nodes (kicked 65 mV above vdda) and a PMOS capacitor on `first`, and doubled the capacitors on first_a and on the flag node. ff_cold read 1.940 V. The worst device was then the flag inverter, whose long PMOS (0.42/1 um) kicked `low` 52 mV above vdda when the gate boosted.
 - Attempt 3 split that PMOS into a short device over a long starving one. ff_cold read 1.939 V, but ff_hot read 1.975 V. There, at the boost edge, the heavier pass node lagged the bottom plate by 0.26 V, and the pass PMOS saw 1.975 V. Narrower bottom-plate input devices (xbot_n 0.5 um, xbot_p 1 um) slow the bottom plate's rise to what pass can follow. The two rejected sizes were run as variants of the stress deck at both fast corners (1.956 V at ff_hot with the pass capacitor at its old size). The design keeps attempt 3 with the narrow devices: 1.939 V at ff_cold, 1.937 V at ff_hot, 1.855 V at tt, 1.837 V at ss_cold and 1.764 V at ss_hot. The turn-on delay from trk to late is 9.2 to 9.5 ns at ff_cold and 12.1 to 12.5 ns at ff_hot, and the boost is at least 0.90 VDD at every corner.
 
+**Device stress at the tighter tolerance.** The stress bench ran at ngspice's default reltol of 1e-3 until the kicks above were chased. A copy of the ff_cold deck at reltol 1e-4 read 2.000 V on the same design, and at 1e-5 it read 2.006 V. The worst node was trk at the bootswitch input, the output of the kit's and2b_1, which the Miller kick of its own input edge drove 110 mV above vdda, because it drives only small gates. trk_b and lift did the same by 50 to 80 mV. The default tolerance had smoothed these edges over. We loaded trk, trk_b and lift with an NMOS and a PMOS capacitor each, so each is loaded at both rails, and the stress bench now runs at reltol 1e-4. At that tolerance the figures are 1.974 V at ff_cold, 1.966 V at ff_hot, 1.878 V at tt, 1.827 V at ss_cold and 1.821 V at ss_hot. The row is met, but the aim of 1.95 V is not, and the worst device at ff_cold is now the bottom-plate PMOS. At turn-off the gate pull-down drags the boost capacitor's top plate down by 90 mV before pass has risen, which takes the bottom plate 87 mV below ground.
+
 The remaining dips are below the delay cell. The gate itself dips 46 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance. We accepted that, since it is the boosted gate and the figure holds 40 mV inside the specification's limit.
 
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
