@@ -32,7 +32,7 @@ generated: $(GENERATED)
 
 layout: $(LAYOUTS)
 
-layout-png: doc/rhosa_cmswitch_layout.png
+layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png
 
 test:
 	tclsh tests/all.tcl
