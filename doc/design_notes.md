@@ -27,17 +27,34 @@
 - Attempt 2 split the pull-down the same way, as a short switch over a long starving device with its gate on vdd. It also doubled the pass node's MOS capacitor, put NMOS capacitors on the starved inverters' source nodes (kicked 65 mV above vdda) and a PMOS capacitor on `first`, and doubled the capacitors on first_a and on the flag node. ff_cold read 1.940 V. The worst device was then the flag inverter, whose long PMOS (0.42/1 um) kicked `low` 52 mV above vdda when the gate boosted.
 - Attempt 3 split that PMOS into a short device over a long starving one. ff_cold read 1.939 V, but ff_hot read 1.975 V. There, at the boost edge, the heavier pass node lagged the bottom plate by 0.26 V, and the pass PMOS saw 1.975 V. Narrower bottom-plate input devices (xbot_n 0.5 um, xbot_p 1 um) slow the bottom plate's rise to what pass can follow. The two rejected sizes were run as variants of the stress deck at both fast corners (1.956 V at ff_hot with the pass capacitor at its old size). The design keeps attempt 3 with the narrow devices: 1.939 V at ff_cold, 1.937 V at ff_hot, 1.855 V at tt, 1.837 V at ss_cold and 1.764 V at ss_hot. The turn-on delay from trk to late is 9.2 to 9.5 ns at ff_cold and 12.1 to 12.5 ns at ff_hot, and the boost is at least 0.90 VDD at every corner.
 
-**Device stress at the tighter tolerance.** The stress bench ran at ngspice's default reltol of 1e-3 until the kicks above were chased. A copy of the ff_cold deck at reltol 1e-4 read 2.000 V on the same design, and at 1e-5 it read 2.006 V. The worst node was trk at the bootswitch input, the output of the kit's and2b_1, which the Miller kick of its own input edge drove 110 mV above vdda, because it drives only small gates. trk_b and lift did the same by 50 to 80 mV. The default tolerance had smoothed these edges over. We loaded trk, trk_b and lift with an NMOS and a PMOS capacitor each, so each is loaded at both rails, and the stress bench now runs at reltol 1e-4. At that tolerance the figures are 1.974 V at ff_cold, 1.966 V at ff_hot, 1.878 V at tt, 1.827 V at ss_cold and 1.821 V at ss_hot. The row is met, but the aim of 1.95 V is not, and the worst device at ff_cold is now the bottom-plate PMOS. At turn-off the gate pull-down drags the boost capacitor's top plate down by 90 mV before pass has risen, which takes the bottom plate 87 mV below ground.
+**Device stress at the tighter tolerance.** The stress bench ran at ngspice's default reltol of 1e-3 until the kicks above were chased. A copy of the ff_cold deck at reltol 1e-4 read 2.000 V on the same design, and at 1e-5 it read 2.006 V. The worst node was trk at the bootswitch input, the output of the kit's and2b_1, which the Miller kick of its own input edge drove 110 mV above vdda, because it drives only small gates. trk_b and lift did the same by 50 to 80 mV. The default tolerance had smoothed these edges over, so the stress bench now runs at reltol 1e-4, and two more attempts were made at that tolerance.
 
-The remaining dips are below the delay cell. The gate itself dips 46 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance. We accepted that, since it is the boosted gate and the figure holds 40 mV inside the specification's limit.
+- Attempt 4 loaded trk, trk_b and lift with an NMOS and a PMOS capacitor each, so each is loaded at both rails. ff_cold read 1.974 V and ff_hot 1.966 V. The worst device at ff_cold was then the bottom-plate PMOS. At turn-off the gate pull-down dragged the boost capacitor's top plate down by 90 mV before the heavy pass node had risen, and the weak bottom-plate hold (0.42/0.5 um) let the bottom plate follow to 87 mV below ground.
+- Attempt 5 put the pass node's capacitor back to 1 x 1 um, so pass rises in time, and shortened the bottom-plate hold to 0.42/0.3 um. Two other sizes were run as variants of the ff_cold and ff_hot decks: the hold at 0.15 um read 1.974 V at ff_cold (xpass_follow), and the old pass capacitor alone 1.970 V. The design keeps attempt 5: 1.959 V at ff_cold, 1.951 V at ff_hot, 1.863 V at tt, 1.830 V at ss_cold and 1.778 V at ss_hot, and tracking stays under 0.004 LSB at every corner (`signoff sim signoff/rhosa.toml stress track`, schematic bootswitch, extracted cmswitch).
+
+The row is met with 21 mV of margin, but the aim of 1.95 V is missed by 9 mV at ff_cold. The gate itself still dips about 50 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance, and the pass PMOS sees that dip against pass at vdda.
 
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
+
+**The park is no longer load-bearing.** The logic-driven stress row on the convert bench read the same with the park deleted from the logic (planted fault no_park) as without: 1.989 V with and without it at ff_cold, both before attempt 4, and 1.963 V at ff_hot with it deleted before attempt 4, against 1.963 V without the fault after attempt 4. The worst device there was the lift node's inverter, not a bit switch. With the park deleted from the stress bench's own stimulus, the previous-code window read 1.974 V at ff_cold and 1.963 V at ff_hot, again the same as with it. In a waveform rerun of the faulted convert deck at ff_cold, the P plates left at 0.5 V under a 1.29 V input were pulled within 0.1 V of the input in the first step, before the boost, and the largest gate-to-plate voltage was 1.70 V. In the stress reruns at ff_cold the first step took the gate to VDD within about 0.5 ns, so the source follower has the whole delay of 9 to 12 ns at ff. The single-block run above was made on an earlier cell and was not repeated. We keep the park, because it gives every tracking phase the same starting plates. The planted fault stays in as a listed miss, because no row can catch it on this design.
+
+**Solver tolerance of the front-end figures.** `make convergence` ran thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold, with the bench drivers through 500 ohm and a 20 ns maximum step (schematic bootswitch of attempt 4, extracted cmswitch). thd read -110.2, -111.8 and -110.2 dBc at tt and -80.7, -80.5 and -80.4 dBc at ss_cold. Tracking read 0.0034, 0.0035 and 0.0035 LSB at tt and 0.0017, 0.0022 and 0.0022 LSB at ss_cold. Against the 1e-5 runs, the default tolerance moves thd by 0.04 dB at tt and 0.28 dB at ss_cold, and tracking by at most 0.0005 LSB, so thd and track stay at 1e-3 in CI. The 1e-4 reading at tt lies 1.6 dB below both others, at -112 dBc, which is the record's numerical floor rather than the circuit's distortion. The 1e-5 thd runs took 22 to 24 minutes each with the machine shared, against 9 to 10 for 1e-3.
+
+**Bench drivers and maximum step.** The 24 kit buffers that drove the core's control pins from the benches were replaced by 500 ohm from sources with 1 ns edges, and the front-end benches' maximum step went from 5 ns to 20 ns. One thd run at tt went from 12.9 to 6.0 minutes. At ss_cold, the corner where the distortion is the circuit's, thd read -80.97 dBc with the buffers and -80.26 dBc with the resistors (both at 5 ns), and -80.23 dBc with 20 ns, so the drivers move the figure by 0.7 dB and the step by nothing. The slower edges at the and2b inputs are the likely cause. A 50 ns step saved only a further 15 % and was not taken.
+
+**Junction areas of the synthesised logic.** The kit's cell netlists give their transistors no junction areas, and the kit's model wrapper passes zero by default, so `.option defad` cannot supply them. The gate-netlist converter now writes a copy of each used cell with the project's estimate (ad = as = 0.5 W, pd = ps = 2 W + 1) and instantiates those. In the power bench at tt the logic current rose from 8.41 to 10.57 uA, and the whole figure from 17.1 to 18.4 uA. The kit buffers inside rhosa_analog still carry no areas.
+
+**Near-zero residues in the power bench.** In one power run three low-order decisions met a residue so close to zero that the comparator stayed unresolved for the whole 28 ns evaluation phase, drawing about 43 uA from vdda each time, and the codes differed by a few LSB between two runs of nearly the same circuit. The power bench's analog current therefore moves by up to 2.4 uA a conversion with where its sine's samples fall. This is the metastable case that the comparator decision row covers at 0.2 mV.
+
+**cmswitch layout.** Four NMOS fingers of 4 um read 910 ohm at ss_cold extracted, since the LVT model conducts about 23 % less per um in 4 um fingers than in 8 um ones; two fingers of 8 um read 741 ohm. Bare vias on 0.23 um stripes failed via.5a and m2.5, so every via1 sits on 0.32 um pads of both metals. Batch Magic exits 0 after a script error and writes no GDS, so the make rule checks that the GDS exists. In batch Magic a `box values` for gencell must follow `snap internal`, or it is read in lambda and the device lands at twice the distance.
+
+**Comparator offset and noise.** Over eight mismatch samples the comparator's offset has a sigma of 4.9 to 6.8 mV with a worst sample of 11.9 mV (ff_hot), so the 15 mV limit holds about 2.5 sigma. Its noise estimate is dominated by the input pair's flicker noise below about 50 MHz, so it depends on the 1 kHz lower edge of the band. The cdac settling bench loads its top plate with an inverted NMOS of about 32 fF, more than the comparator's 8.9 fF in reset, so its residue is pessimistic.
 
 **Bench variable names.** ngspice's control language read `$&case_index` inside a vector index as `$&case` followed by `_index`, and the first case-window run of the stress bench gave no window figures. The index variable is now `slot`, with no underscore.
 
 **Trapezoidal ringing.** With ngspice's default trapezoidal integration the bootstrap's sub-nanosecond turn-off edges rang from step to step, showing false overstress of 2.06 V, and one stress run stopped with "timestep too small" on a comparator input device. Every bench now runs with Gear integration, set once in the sign-off configuration.
 
-**Time step capped by the print step.** A `.tran 0.1n` line caps ngspice's internal step at 0.1 ns, which made the stress bench ten times slower than needed. The benches use a 1 ns print step and a 5 ns maximum step, and the sources' breakpoints still place a point on every edge.
+**Time step capped by the print step.** A `.tran 0.1n` line caps ngspice's internal step at 0.1 ns, which made the stress bench ten times slower than needed. The benches use a 1 ns print step and a 5 ns maximum step, and the sources' breakpoints still place a point on every edge. The front-end benches (thd, track, stress) now allow 20 ns, so the step can grow while nothing moves in hold.
 
 **Counter flip in the gate-level logic.** With trapezoidal integration and a 5 ns maximum step, the transistor-level counter of the synthesised logic once jumped from 13 to 15 about 0.9 ns after a clock edge. Gear integration, or 0.1 ns steps, counted correctly, so the flip was numerical. Gear is now set for every bench.
 
