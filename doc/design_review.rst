@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before the first transistors were drawn. The first
-round found R1 to R7, the second round the cases S1 to S4. Each finding is
+round found R1 to R7, the second round the cases S1 to S4. The landed
+converter was reviewed once more by reading its netlists, benches and logic,
+which found L1 to L6. Each finding is
 listed with its failing case, its severity, the fix and the test or run that
 covers it. A row whose test belongs to a part not built yet names that part,
 and the part is on the pending list.
@@ -43,10 +45,9 @@ and the part is on the pending list.
        input's sign and 80 % of its size; the stress bench prints none unless
        every boosted gate rose 0.5 VDD above its input at every sampling
        instant. Turn-off is exercised with the input held at 0.5 V and 1.3 V.
-     - planted fault inverted_trk, which must fail the tracking and
-       device_stress rows. It fails tracking in the whole sign-off run; its
-       device_stress case is on the pending list, since that row is still
-       missed at ff_cold without the fault.
+     - planted fault inverted_trk, now an inverter between the and2b gate
+       and each bootswitch in rhosa_analog, which must fail the tracking and
+       device_stress rows.
    * - R4
      - References and vcm applied ahead of vdda forward-bias the driver and
        cmswitch PMOS wells.
@@ -85,8 +86,7 @@ and the part is on the pending list.
        holds at reset assertion.
      - Own row stress_reset_assert: the stress bench over the window where
        reset is asserted in the third tracking cycle at +FS and at -FS,
-       every corner. Missed at ff_cold by the same delay node as R1's row
-       device_stress, and on the pending list.
+       every corner. Met since the delay cell was rebuilt (design notes).
    * - S2
      - A full-scale input edge during boosted tracking adds the switch drop
        to the boost voltage.
@@ -94,8 +94,7 @@ and the part is on the pending list.
      - The boost is budgeted with the drop of a full-scale edge included.
      - Own row stress_input_edge: the stress bench over the window of the
        rising and falling full-scale edges in the third tracking cycle,
-       every corner. Missed at ff_cold by the same delay node as
-       device_stress, and on the pending list.
+       every corner. Met since the delay cell was rebuilt.
    * - S3
      - Reset released while clk is low lets c0 start with the drivers still
        enabled.
@@ -116,5 +115,54 @@ and the part is on the pending list.
        driven to VREFP until c0; reset parks the plates the same way.
      - Own row stress_previous_code: the stress bench over the window of
        previous codes 256, 511, 512 and 767 followed by +FS, -FS and
-       mid-scale, every corner. Missed at ff_cold by the same delay node as
-       device_stress, and on the pending list.
+       mid-scale, every corner. Met since the delay cell was rebuilt. See L1
+       for the same case with the logic's own park.
+   * - L1
+     - The front-end stimulus parks the plates itself, so deleting the park
+       from the logic passes every analog row.
+     - major
+     - The convert bench, whose controls all come from the logic through
+       d_cosim, now prints the device stress over its whole record, and the
+       own row stress_logic_sequence holds it to 1.98 V at both fast
+       corners. Its eight conversions alternate between the ends of the
+       range, so every one starts from plates of the opposite code.
+     - Own row stress_logic_sequence and the planted fault no_park. The fault
+       is not caught, and stays in as a listed miss: with the rebuilt
+       bootswitch the plates reach the input in the first step, and the
+       stress reads the same with and without the park (design notes).
+   * - L2
+     - thd, track and stress ran at the default tolerance, coarser than the
+       figures they judge.
+     - major
+     - thd and track stay at reltol 1e-3, where they move 0.28 dB and
+       0.0005 LSB at most against 1e-5. stress runs at 1e-4, because at
+       1e-3 it read 60 mV low at ff_cold.
+     - make convergence, outside CI, at tt and ss_cold with reltol 1e-3,
+       1e-4 and 1e-5, recorded in the design notes; the stress deck at
+       1e-3, 1e-4 and 1e-5 at ff_cold.
+   * - L3
+     - No row tests the comparator on residues under half an LSB.
+     - minor
+     - The comparator bench is judged at every corner.
+     - Own rows comparator_decision_time (10 ns at most for 0.2 mV) and
+       comparator_sense (all ten decisions right), every corner.
+   * - L4
+     - The settling residue was measured against the DAC's own reference
+       pins, so a drooping reference read as clean.
+     - minor
+     - The convert bench measures every plate against the reference sources.
+     - convert bench residue_lsb, every corner.
+   * - L5
+     - The gate-level logic of the power bench had no junction areas.
+     - minor
+     - The gate-netlist converter writes a copy of each used kit cell with
+       the project's estimated areas.
+     - tests in make test on the converter; power bench at tt, logic
+       current 8.4 to 10.6 uA.
+   * - L6
+     - The crossings of the ranges (ss at 1.89 V, ff at 1.71 V, passives
+       against transistors) were never run.
+     - major
+     - make crossings runs stress, track and convert at four crossing
+       corners, outside CI.
+     - make crossings, results in the design notes, failures too.
