@@ -271,6 +271,10 @@ net [track $ch2 5] {2.6 xd6p.R xd6n.R}
 # PHASE DECODE
 set top [expr {$rail_b - 0.5}]
 set bot [expr {$rail_c + 0.5}]
+mos nfet_01v8 xtrkbn 1 0.5 1.38 $top down
+mos pfet_01v8 xtrkbp 1 0.5 1.38 $bot up
+mos nfet_01v8 xtrkn 1 1 3.06 $top down
+mos pfet_01v8 xtrkp 1 1 3.06 $bot up
 mos nfet_01v8 xf3 0.42 0.15 4.565 $top down
 mos pfet_01v8 xf1 0.84 0.15 4.565 $bot up
 mos nfet_01v8 xf4 0.42 0.15 5.645 $top down
@@ -291,10 +295,13 @@ mos pfet_01v8 xg2 0.84 0.15 15.505 $bot up
 mos nfet_01v8 xg5n 0.42 0.15 16.585 $top down
 mos pfet_01v8 xg5p 0.42 0.15 16.585 $bot up
 mos nfet_01v8 xdropc 1 1 18.09 $top down
+mos pfet_01v8 xliftp 1 0.5 18.6 $bot up   ;# gate riser clear of xdropc's
+mos nfet_01v8 xliftn 1 0.5 19.77 $top down
 
 foreach {name term} {xf3 L xf1 R xf4 L xfirstc L xfirstc R xfirstk L xfirstk R
         xb3 L xb1 R xb4 L xb5n L xb5p L xboostc L xboostc R xg3 L xg1 R xg4 L
-        xg5n L xg5p L xdropc L xdropc R} {
+        xg5n L xg5p L xdropc L xdropc R xtrkbn L xtrkbn R xtrkbp L xtrkbp R
+        xtrkn L xtrkn R xtrkp L xtrkp R xliftn L xliftn R xliftp L xliftp R} {
     tie $name $term
 }
 
@@ -303,13 +310,13 @@ net [track $ch1 0] {xb1.L xb2.L xboostc.g}
 net [track $ch1 0] {xg1.L xg2.L xdropc.g}
 net [track $ch1 1] {3.6 xf3.R xf4.R xf2.R xfirstk.g}
 net [track $ch1 1] {xb3.R xb4.R xb2.R xb5n.g xb5p.g 12.15}
-net [track $ch1 1] {13.65 xg5n.R xg5p.R}
-net [track $ch1 2] {2.1 xf3.g xf1.g xb3.g xb1.g}
+net [track $ch1 1] {13.65 xg5n.R xg5p.R xliftp.g xliftn.g}
+net [track $ch1 2] {2.1 xtrkbn.g xtrkbp.g xf3.g xf1.g xb3.g xb1.g}
 net [track $ch1 2] {xb5n.R xb5p.R 12.65}
 net [track $ch1 2] {13.15 xg3.R xg4.R xg2.R xg5n.g xg5p.g}
 net [track $ch1 3] {3.1 xb4.g xb2.g}
 net [track $ch1 4] {2.6 xf4.g xf2.g xg4.g xg2.g}
-net [track $ch1 5] {1.6 xg3.g xg1.g}
+net [track $ch1 5] {1.6 xtrkn.g xtrkp.g xg3.g xg1.g}
 
 # GATE-LOW FLAG AND BOTTOM PLATE
 set top [expr {$rail_c - 0.5}]
@@ -324,14 +331,14 @@ mos pfet_01v8 xo3p 0.84 0.15 9.255 $top down
 mos nfet_01v8 xo3n 0.42 0.15 9.255 $bot up
 mos pfet_01v8 xpass_up 0.42 0.15 10.335 $top down
 mos nfet_01v8 xpass_down 0.42 0.5 10.935 $bot up
-mos nfet_01v8 xpass_load 2 1 12.615 $bot up
+mos nfet_01v8 xpass_load 1 1 12.615 $bot up
 mos nfet_01v8 xdown_r 0.42 0.3 14.195 $bot up
 mos nfet_01v8 xdown 0.42 0.15 15.35 $bot up
 # Its lower gate contact needs room above the rail
 mos nfet_01v8 xbot_first 2 0.15 16.69 [expr {$bot + 0.2}] up 2
 set dev(xbot_first,rail) $rail_d
 mos pfet_01v8 xbot_p 1 0.15 18.205 $top down
-mos nfet_01v8 xbot_gnd 0.42 0.5 18.205 $bot up
+mos nfet_01v8 xbot_gnd 0.42 0.3 18.205 $bot up
 mos nfet_01v8 xbot_n 0.5 0.15 19.45 $bot up
 
 foreach {name term} {xo1s L xo1c L xo1c R xo1n L xo2p L xo2n L xo3p L xo3n L
@@ -442,7 +449,7 @@ foreach x $middle k0 {3 4 7 2} k1 {1 2 2 1} {
 
 # RAILS, STRAPS AND WELLS
 rail p $rail_d $vss_strap 19.9 4.0 19.8
-rail n $rail_c $vdd_strap 18.8 4.1 18.7
+rail n $rail_c $vdd_strap 19.4 4.1 19.3
 rail p $rail_b $vss_strap 27.4 4.0 27.3
 rail n $rail_a $vdd_strap 27.4 4.1 27.3
 
@@ -454,7 +461,7 @@ via1 $vdd_strap $rail_c
 via1 $vdd_strap $rail_a
 
 rect nwell 3.9 [expr {$rail_a - 2.05}] 27.5 [expr {$rail_a + 0.3}]
-rect nwell 3.9 [expr {$rail_c - 2.05}] 18.9 [expr {$rail_c + 2.05}]
+rect nwell 0.6 [expr {$rail_c - 2.05}] 19.5 [expr {$rail_c + 2.05}]
 
 # BOOST CAPACITOR
 # Mirrored, so that its bottom-plate strip faces away from the top-plate
@@ -463,10 +470,10 @@ rect nwell 3.9 [expr {$rail_c - 2.05}] 18.9 [expr {$rail_c + 2.05}]
 # stack, 1.2 um clear of the bottom plate (capm.2b), to the bridge between
 # xpass_top and xct.
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcb w 13 l 13
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcb w 14 l 14
 select cell xcb
 sideways
-move to [units 8.0] [units [expr {[track $ch0 7] + 0.3}]]
+move to [units 7.0] [units [expr {[track $ch0 7] + 0.3}]]
 select clear
 
 set y [track $ch0 7]
