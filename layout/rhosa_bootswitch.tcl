@@ -331,8 +331,8 @@ mos pfet_01v8 xo3p 0.84 0.15 9.255 $top down
 mos nfet_01v8 xo3n 0.42 0.15 9.255 $bot up
 mos pfet_01v8 xpass_up 0.42 0.15 10.335 $top down
 mos nfet_01v8 xpass_down 0.42 0.5 10.935 $bot up
-mos nfet_01v8 xpass_load 1 1 12.615 $bot up
-mos nfet_01v8 xdown_r 0.42 0.3 14.195 $bot up
+mos nfet_01v8 xpass_load 1 1 12.535 $bot up
+mos nfet_01v8 xdown_r 0.42 0.5 14.15 $bot up
 mos nfet_01v8 xdown 0.42 0.15 15.35 $bot up
 # Its lower gate contact needs room above the rail
 mos nfet_01v8 xbot_first 2 0.15 16.69 [expr {$bot + 0.2}] up 2

@@ -43,7 +43,7 @@ xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ holds 
 * The cascode keeps the lower device below vdd while the gate sits near 3 V.
 xcasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2
 xdown mid drop down_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ short, so its channel charge cannot pull the gate below ground
-xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 $ gentle, so pass rises before the top plate is pulled down
+xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ gentle, so pass rises before the gate drags the top plate down
 
 * TURN-ON DELAY
 * Two minimum-length inverters, each starved through a long device whose gate
