@@ -339,7 +339,7 @@ mos nfet_01v8 xbot_first 2 0.15 16.69 [expr {$bot + 0.2}] up 2
 set dev(xbot_first,rail) $rail_d
 mos pfet_01v8 xbot_p 1 0.15 18.205 $top down
 mos nfet_01v8 xbot_gnd 0.42 0.3 18.205 $bot up
-mos nfet_01v8 xbot_n 0.5 0.15 19.45 $bot up
+mos nfet_01v8 xbot_n 1 0.15 19.45 $bot up
 
 foreach {name term} {xo1s L xo1c L xo1c R xo1n L xo2p L xo2n L xo3p L xo3n L
         xpass_up L xpass_down L xpass_load L xpass_load R xdown_r L xbot_first L

@@ -33,8 +33,9 @@ xpass_down pass first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ slow, so th
 xpass_load vss pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 $ damps the kick from lift when trk rises
 
 * Bottom plate to the input in the second step, to ground otherwise. The
-* input devices are narrow, so the plate rises no faster than pass can follow.
-xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* input PMOS is narrow, so the plate rises no faster than pass can follow;
+* the NMOS is wide enough that the plate keeps up with an input edge at ss.
+xbot_n bottom boost in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xbot_p bottom boost_b in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 $ gentle, so the gate keeps up with the top plate at turn-off, yet holds the plate when the gate pull-down drags the top plate
 xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ holds the plate while the gate charges from the top plate

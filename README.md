@@ -13,26 +13,59 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff run signoff/rhosa.toml` in the CI run on a clean clone on 2026-12-25. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them.
+Every figure below comes from `signoff run` on each configuration in a clean clone of commit 473982d on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists; the stress deck of that run at ff_cold was read and holds the extracted bootswitch (312 parasitic capacitors) and cmswitch. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit.
 
-| Row of the specification | Limit | Figure (schematic) | Where | Status |
+| Row | Limit | Figure | Where | Source | Margin | Status |
+|---|---|---|---|---|---|---|
+| thd_front_end | at most -66 dBc | -80.2 dBc | ss_cold (tt -95.2, ss_hot -92.3, ff_cold -108.1, ff_hot -101.1) | extracted switches, rest netlists | 14.2 dB | met |
+| tracking | at most 0.5 LSB | 0.0035 LSB | ff_cold (tt 0.0034, ss_cold 0.0019, ss_hot 0.0013, ff_hot 0.0031) | extracted switches, rest netlists | 0.497 LSB | met |
+| device_stress | at most 1.98 V | 1.963 V | ff_cold (tt 1.866, ss_cold 1.871, ss_hot 1.798, ff_hot 1.941) | extracted switches, rest netlists | 17 mV | met |
+| dc_codes_typical | at most 2 LSB | 0 LSB | tt; codes 12, 1011, 150, 873, 300, 723, 450, 573 | extracted switches, rest netlists | 2 LSB | met |
+| dc_codes | at most 2 LSB | 0 LSB | every corner; largest settling residue 0.0056 LSB at ff_cold | extracted switches, rest netlists | 2 LSB | met |
+| supply_current | at most 200 uA | 18.8 uA | tt (analog 8.7 uA, logic 10.1 uA) | extracted switches, rest netlists | 181 uA | met |
+| reference_current | none | 16.0 uA | tt | extracted switches, rest netlists | | measured |
+| sndr, sndr_stretch, sfdr_stretch, model_agreement | | | | | | no model yet, pending |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | no logic bench or flow yet, pending |
+
+The project's own rows, each judging one case of the design review or one block:
+
+| Own row | Limit | Figure | Where | Source | Margin | Status |
+|---|---|---|---|---|---|---|
+| stress_previous_code (R1, S4) | at most 1.98 V | 1.963 V | ff_cold | extracted switches, rest netlists | 17 mV | met |
+| stress_input_edge (S2) | at most 1.98 V | 1.962 V | ff_cold | extracted switches, rest netlists | 18 mV | met |
+| stress_reset_assert (S1) | at most 1.98 V | 1.962 V | ff_cold | extracted switches, rest netlists | 18 mV | met |
+| stress_logic_sequence (L1) | at most 1.98 V | 1.965 V | ff_cold (ff_hot 1.950) | convert bench, extracted switches, rest netlists | 15 mV | met |
+| reset_release_order, reset_overlap (S3) | 0 | 0 | synthesised netlist in Icarus | logic | 0 | met |
+| comparator_decision_time (L3) | at most 10 ns | 3.65 ns | ss_cold | schematic | 6.35 ns | met |
+| comparator_sense (L3) | 1 | 1 | every corner | schematic | | met |
+| comparator_offset | at most 15 mV | 11.9 mV | ff_hot, sample 7 of 8 | schematic, mismatch | 3.1 mV | met |
+| comparator_offset_mean, comparator_offset_sigma | none | -0.99 mV, 5.77 mV | tt, 8 samples (sigma 4.9 to 6.8 mV over the corners) | schematic, mismatch | | measured |
+| comparator_noise (an estimate from .noise) | at most 0.5 mV | 0.276 mV | ff_hot (tt 0.206) | schematic | 0.224 mV | met |
+| dac_dnl | at most 0.25 LSB | 0.123 LSB | ff_cold, sample 6 of 8 | schematic, mismatch | 0.127 LSB | met |
+| dac_inl | at most 0.15 LSB | 0.076 LSB | ff_cold, sample 6 of 8 | schematic, mismatch | 0.074 LSB | met |
+| cmswitch_ron (rhosa_cmswitch configuration) | at most 1000 ohm | 741 ohm | ss_cold | extracted | 259 ohm | met |
+| bootswitch_vgs (rhosa_bootswitch configuration) | at least 0.85 VDD | 0.865 VDD | ff_hot | extracted | 0.015 VDD | met |
+
+The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. The verdicts of that run were SIGNOFF PASS for rhosa_cmswitch and rhosa_bootswitch, and SIGNOFF OPEN for rhosa: the model and logic rows have no bench yet, and the planted fault no_park is not caught. That fault deletes the park from the logic, and on this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it stays as a listed miss. The design notes give the run behind that.
+
+## Drawn blocks
+
+Both blocks are drawn by short Magic Tcl scripts under layout/, which place the kit's device generators and wire them with explicit paint commands. `make layout` builds the GDS into build/layout, and signoff checks DRC (KLayout and Magic), LVS (netgen) and extracts capacitance.
+
+| Block | Area (um2) | Wiring (fF) | Picture | Planted layout fault |
 |---|---|---|---|---|
-| thd_front_end | at most -66 dBc | -80.7 dBc | ss_cold (tt -99.1, ss_hot -92.7, ff_cold -107.3, ff_hot -95.5) | met |
-| tracking | at most 0.5 LSB | 0.0037 LSB | ff_hot (tt 0.0034, ss_cold 0.0021, ss_hot 0.0015, ff_cold 0.0036) | met |
-| device_stress | at most 1.98 V | 1.985 V | ff_cold (tt 1.889, ss_cold 1.864, ss_hot 1.793, ff_hot 1.961) | missed, pending |
-| dc_codes_typical | at most 2 LSB | 0 LSB | tt; codes 12, 1011, 150, 873, 300, 723, 450, 573 | met |
-| dc_codes | at most 2 LSB | 0 LSB | every corner; largest residue 0.0046 LSB at ss_hot | met |
-| supply_current | at most 200 uA | 17.6 uA | tt (analog 9.2 uA, logic 8.4 uA) | met |
-| reference_current | none | 15.9 uA | tt | measured |
-| stress_previous_code (own row, design review R1 and S4) | at most 1.98 V | 1.982 V | ff_cold (tt 1.888, ss_cold 1.864, ss_hot 1.793, ff_hot 1.960) | missed, pending |
-| stress_input_edge (own row, design review S2) | at most 1.98 V | 1.982 V | ff_cold (tt 1.888, ss_cold 1.862, ss_hot 1.793, ff_hot 1.960) | missed, pending |
-| stress_reset_assert (own row, design review S1) | at most 1.98 V | 1.985 V | ff_cold (tt 1.889, ss_cold 1.858, ss_hot 1.793, ff_hot 1.961) | missed, pending |
-| reset_release_order (own row, design review S3) | 0 | 0 | synthesised netlist in Icarus, no analog corner | met |
-| reset_overlap (own row, design review S3) | 0 | 0 | synthesised netlist in Icarus, no analog corner | met |
+| rhosa_bootswitch | 873.6 | 173.8 | doc/rhosa_bootswitch_layout.png | a missing contact on the boosted gate, caught by LVS |
+| rhosa_cmswitch | 229.9 | 39.0 | doc/rhosa_cmswitch_layout.png | one side's vcm left open, caught by LVS |
 
-device_stress is missed by 5 mV at ff_cold: the second delay node of the bootswitch dips below ground when the first stage's output falls. The design notes keep the three attempts made so far. The rows marked as own rows are not in the specification; they are the project's own, and each judges one case of the design review. The three stress rows are the stress bench's worst figure taken over the time window of its case, and they miss at ff_cold for the same reason as device_stress.
+The bootswitch's eleven bit switches share one poly gate bar, so the boosted gate net carries 4.65 fF of wiring against a boost capacitor of about 0.4 pF. The two halves of the cmswitch are mirrored about one axis with equal device orientation. Both sides of the converter use the same bootswitch layout. The DAC arrays and the comparator are not drawn.
 
-Rows not listed have no bench yet (model, agreement, logic and flow); they stand on the pending list, signoff/pending.
+## Runs outside CI
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
+| `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress misses 1.98 V at two of them (1.992 V at ss, 1.89 V, -40 C on the stress bench, 1.987 V at ff, 1.89 V, -40 C, high passives on the convert bench), listed on signoff/pending with their causes in the design notes |
+| `make layout-png` | the two layout pictures from the built GDS | committed in doc/ |
 
 ## Usage
 
@@ -40,40 +73,52 @@ The main job converts the eight DC inputs of the specification on the whole conv
 
     make convert
 
-The tests (spectrum code and logic sequence):
+The tests (spectrum and linearity code, logic sequence, gate-netlist converter):
 
     make test
 
-Both need `make all` first, which builds the co-simulation library and the gate-level netlist of the logic.
+Both need `make all` first, which builds the co-simulation library, the gate-level netlist of the logic, the generated sources and the two layouts.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool installed on the machine; it is needed to run the benches and is not part of this repository. `signoff run signoff/rhosa.toml` runs every bench at every corner and judges the rows of the specification. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
+The project is judged by `signoff`, the sign-off tool installed on the machine; it is needed to run the benches and is not part of this repository. Magic, netgen and KLayout, which it calls for the drawn blocks, come with the machine too. Three configurations are signed off:
 
-Bench run times at tt, one ngspice thread each. The five row benches and the reset bench were timed in the whole sign-off run of the CI run of 2026-12-25, where eight benches ran at once on eight cores; the three block benches were timed alone with `signoff sim signoff/rhosa.toml BENCH --corner tt`. The block benches print their figures but judge no row, so `signoff run` leaves them out.
-
-| Bench | What it runs | Time at tt |
+| Configuration | Kind | What it judges |
 |---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 12.9 min |
-| power | whole converter with the logic as kit cells at transistor level | 11.7 min |
-| convert | whole converter with the logic through d_cosim, eight codes | 10.2 min |
-| stress | front end through the cases R1 to R3 and S1, S2, S4 of the design review | 2.5 min |
-| track | front end, four full-scale steps | 1.5 min |
-| reset | synthesised logic in Icarus, reset testbench | 0.3 s |
-| comparator | rhosa_comparator alone | 6 s |
-| cdac | rhosa_cdac alone | 5 s |
-| cmswitch | rhosa_cmswitch alone | 1 s |
+| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress) and no_park (stress_logic_sequence) |
+| signoff/rhosa_bootswitch.toml | analog | DRC, LVS and the boost ratio on the extracted bootswitch, and its planted layout fault |
+| signoff/rhosa_cmswitch.toml | analog | DRC, LVS and the on-resistance on the extracted cmswitch, and its planted layout fault |
 
-The whole sign-off run took 28 min on eight cores (25 min for the rows, 3 min for the planted fault). The whole of CI on a clean clone, with installation, build, tests and sign-off, took 28 min on eight cores, measured on 2026-12-25 (the machine already had the tools installed).
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
+
+Run times of the sign-off run above, one ngspice thread a run, in minutes. With at most eight runs at once on eight cores, each is close to its CPU time.
+
+| Bench | What it runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| thd | front end, 128 held samples, spectrum post script | 6.1 | 6.4 | 5.8 | 8.3 | 6.4 |
+| convert | whole converter with the logic through d_cosim, eight codes, device stress | 5.7 | 6.1 | 4.9 | 5.3 | 4.7 |
+| power | whole converter with the logic as kit cells at transistor level | 7.9 | | | | |
+| stress | front end through the cases of the design review, reltol 1e-4 | 2.2 | 2.4 | 2.2 | 2.1 | 2.0 |
+| track | front end, four full-scale steps | 0.7 | 0.7 | 0.6 | 0.9 | 0.7 |
+| comparator, comparator_noise | rhosa_comparator alone | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| comparator_offset | rhosa_comparator, offset search, 8 mismatch samples a corner | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
+| cdac_weights | rhosa_cdac, small-signal bit weights, 8 mismatch samples a corner | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| bootswitch, cmswitch | the drawn blocks alone, in their own configurations | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| fault inverted_trk | stress and track again with trk inverted | 2.3 | 2.5 | 2.3 | 2.5 | 2.5 |
+| fault no_park | convert again without the park | | | | 5.3 | 4.4 |
+
+The runs add up to about 110 CPU-minutes. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. The whole of CI on a clean clone took CI_TIME.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | One block a file: rhosa_bootswitch, rhosa_cmswitch, rhosa_cdac (generated by scripts/gen_cdac.tcl), rhosa_comparator, and rhosa_analog, which wires both sides and the kit buffers |
+| layout/ | Magic Tcl scripts of rhosa_bootswitch and rhosa_cmswitch |
 | rtl/ | rhosa_sar and its d_cosim wrapper |
 | benches/ | ngspice decks, and the reset bench (reset.tcl with its Icarus testbench sar_reset_tb.sv); *.stim.inc and stress.probes.inc are generated by scripts/stimulus.tcl and scripts/stress_probes.tcl |
-| tcl/ | Spectrum code, the gate-netlist converter and the runner of the reset testbench, shared by the reset bench and the logic tests |
+| tcl/ | Spectrum and linearity code, the gate-netlist converter and the runner of the reset testbench |
+| scripts/ | Generators, the layout picture script, and the crossing and convergence runs |
 | tests/ | Tests (tcltest), their cases and the planted faults |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| signoff/ | Sign-off configurations, the locked limits, the pending list, and the configurations of the crossing and convergence runs |
+| doc/ | Design review table, design notes and layout pictures |
