@@ -13,13 +13,13 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in a clean clone of commit 473982d on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists; the stress deck of that run at ff_cold was read and holds the extracted bootswitch (312 parasitic capacitors) and cmswitch. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit.
+Every figure below comes from `signoff run` on each configuration in a clean clone of commit 3da7387 on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists; the stress deck of that run at ff_cold was read and holds the extracted bootswitch (312 parasitic capacitors) and cmswitch. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit.
 
 | Row | Limit | Figure | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
-| thd_front_end | at most -66 dBc | -80.2 dBc | ss_cold (tt -95.2, ss_hot -92.3, ff_cold -108.1, ff_hot -101.1) | extracted switches, rest netlists | 14.2 dB | met |
+| thd_front_end | at most -66 dBc | -80.4 dBc | ss_cold (tt -110.0, ss_hot -92.2, ff_cold -105.3, ff_hot -99.7) | extracted switches, rest netlists | 14.4 dB | met |
 | tracking | at most 0.5 LSB | 0.0035 LSB | ff_cold (tt 0.0034, ss_cold 0.0019, ss_hot 0.0013, ff_hot 0.0031) | extracted switches, rest netlists | 0.497 LSB | met |
-| device_stress | at most 1.98 V | 1.963 V | ff_cold (tt 1.866, ss_cold 1.871, ss_hot 1.798, ff_hot 1.941) | extracted switches, rest netlists | 17 mV | met |
+| device_stress | at most 1.98 V | 1.963 V | ff_cold (tt 1.866, ss_cold 1.862, ss_hot 1.782, ff_hot 1.941) | extracted switches, rest netlists | 17 mV | met |
 | dc_codes_typical | at most 2 LSB | 0 LSB | tt; codes 12, 1011, 150, 873, 300, 723, 450, 573 | extracted switches, rest netlists | 2 LSB | met |
 | dc_codes | at most 2 LSB | 0 LSB | every corner; largest settling residue 0.0056 LSB at ff_cold | extracted switches, rest netlists | 2 LSB | met |
 | supply_current | at most 200 uA | 18.8 uA | tt (analog 8.7 uA, logic 10.1 uA) | extracted switches, rest netlists | 181 uA | met |
@@ -33,7 +33,7 @@ The project's own rows, each judging one case of the design review or one block:
 |---|---|---|---|---|---|---|
 | stress_previous_code (R1, S4) | at most 1.98 V | 1.963 V | ff_cold | extracted switches, rest netlists | 17 mV | met |
 | stress_input_edge (S2) | at most 1.98 V | 1.962 V | ff_cold | extracted switches, rest netlists | 18 mV | met |
-| stress_reset_assert (S1) | at most 1.98 V | 1.962 V | ff_cold | extracted switches, rest netlists | 18 mV | met |
+| stress_reset_assert (S1) | at most 1.98 V | 1.963 V | ff_cold | extracted switches, rest netlists | 17 mV | met |
 | stress_logic_sequence (L1) | at most 1.98 V | 1.965 V | ff_cold (ff_hot 1.950) | convert bench, extracted switches, rest netlists | 15 mV | met |
 | reset_release_order, reset_overlap (S3) | 0 | 0 | synthesised netlist in Icarus | logic | 0 | met |
 | comparator_decision_time (L3) | at most 10 ns | 3.65 ns | ss_cold | schematic | 6.35 ns | met |
@@ -64,7 +64,7 @@ The bootswitch's eleven bit switches share one poly gate bar, so the boosted gat
 | Target | What it runs | Result |
 |---|---|---|
 | `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
-| `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress misses 1.98 V at two of them (1.992 V at ss, 1.89 V, -40 C on the stress bench, 1.987 V at ff, 1.89 V, -40 C, high passives on the convert bench), listed on signoff/pending with their causes in the design notes |
+| `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress reads at most 1.970 V on the stress bench, and 1.987 V on the convert bench at ff, 1.89 V, -40 C with high passives, which misses 1.98 V and stands on signoff/pending (design notes) |
 | `make layout-png` | the two layout pictures from the built GDS | committed in doc/ |
 
 ## Usage
@@ -91,7 +91,7 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times of the sign-off run above, one ngspice thread a run, in minutes. With at most eight runs at once on eight cores, each is close to its CPU time.
+Run times, one ngspice thread a run, in minutes, from the sign-off run of commit 473982d, which differs from the one above only in one device width of the bootswitch. With at most eight runs at once on eight cores, each is close to its CPU time.
 
 | Bench | What it runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Run times of the sign-off run above, one ngspice thread a run, in minutes. With 
 | fault inverted_trk | stress and track again with trk inverted | 2.3 | 2.5 | 2.3 | 2.5 | 2.5 |
 | fault no_park | convert again without the park | | | | 5.3 | 4.4 |
 
-The runs add up to about 110 CPU-minutes. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. The whole of CI on a clean clone took CI_TIME.
+The runs add up to about 110 CPU-minutes, against the 170 budgeted for this stage. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. In the run of commit 3da7387, which shared the machine with one waveform rerun, the runs added up to about 124 CPU-minutes and the rhosa configuration took 23 min. The whole of CI on a clean clone took CI_TIME.
 
 ## Layout of the repository
 

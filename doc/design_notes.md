@@ -32,7 +32,7 @@
 - Attempt 4 loaded trk, trk_b and lift with an NMOS and a PMOS capacitor each, so each is loaded at both rails. ff_cold read 1.974 V and ff_hot 1.966 V. The worst device at ff_cold was then the bottom-plate PMOS. At turn-off the gate pull-down dragged the boost capacitor's top plate down by 90 mV before the heavy pass node had risen, and the weak bottom-plate hold (0.42/0.5 um) let the bottom plate follow to 87 mV below ground.
 - Attempt 5 put the pass node's capacitor back to 1 x 1 um, so pass rises in time, and shortened the bottom-plate hold to 0.42/0.3 um. Two other sizes were run as variants of the ff_cold and ff_hot decks: the hold at 0.15 um read 1.974 V at ff_cold (xpass_follow), and the old pass capacitor alone 1.970 V. The design keeps attempt 5: 1.959 V at ff_cold, 1.951 V at ff_hot, 1.863 V at tt, 1.830 V at ss_cold and 1.778 V at ss_hot, and tracking stays under 0.004 LSB at every corner (`signoff sim signoff/rhosa.toml stress track`, schematic bootswitch, extracted cmswitch).
 
-Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost ratio (below), attempt 5 read 1.979 V at ff_cold, 1 mV inside the limit. The gate pull-down again dragged the top plate before pass had risen, now with the extracted plate's wiring in the way. Attempt 6 lengthened the pull-down's starving device from 0.3 to 0.5 um, which was tried beside thinner lift capacitors (1.961 V) on copies of the extracted ff_cold deck and read 1.963 V there and 1.941 V at ff_hot. In the sign-off run of the extracted design it reads 1.963 V at ff_cold, 1.941 V at ff_hot, 1.866 V at tt, 1.871 V at ss_cold and 1.798 V at ss_hot. The row is met with 17 mV of margin, but the aim of 1.95 V is missed by 13 mV at ff_cold.
+Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost ratio (below), attempt 5 read 1.979 V at ff_cold, 1 mV inside the limit. The gate pull-down again dragged the top plate before pass had risen, now with the extracted plate's wiring in the way. Attempt 6 lengthened the pull-down's starving device from 0.3 to 0.5 um, which was tried beside thinner lift capacitors (1.961 V) on copies of the extracted ff_cold deck and read 1.963 V there and 1.941 V at ff_hot. In the sign-off run of the extracted design (commit 3da7387, with the bottom-plate NMOS widened for the crossings below) it reads 1.963 V at ff_cold, 1.941 V at ff_hot, 1.866 V at tt, 1.862 V at ss_cold and 1.782 V at ss_hot. The row is met with 17 mV of margin, but the aim of 1.95 V is missed by 13 mV at ff_cold.
 
 **Boost ratio of the drawn bootswitch.** The first extraction read a boost of 0.848 VDD at ff_hot against the 0.85 VDD of the timing budget, with 0.872 VDD on the schematic. The wiring of the gate net had already been cut from 12 fF to 4.65 fF by joining the eleven bit switches under one poly bar with no contacts of their own, and each further trim was worth under 0.001 VDD. The boost capacitor went from 13 x 13 um to 14 x 14 um, and the extracted ratio is now 0.865 VDD at ff_hot and 0.878 to 0.904 VDD at the other corners. On the schematic, whose estimated junction areas were dropped at the same time, the stress at ff_cold went from 1.959 V to 1.967 V.
 
@@ -54,19 +54,19 @@ The gate itself still dips about 50 mV below ground when the drivers move the pl
 
 **Comparator offset and noise.** Over eight mismatch samples the comparator's offset has a sigma of 4.9 to 6.8 mV with a worst sample of 11.9 mV (ff_hot), so the 15 mV limit holds about 2.5 sigma. Its noise estimate is dominated by the input pair's flicker noise below about 50 MHz, so it depends on the 1 kHz lower edge of the band. The cdac settling bench loads its top plate with an inverted NMOS of about 32 fF, more than the comparator's 8.9 fF in reset, so its residue is pessimistic.
 
-**Crossing runs.** `make crossings` ran stress, track and convert on commit 473982d (both front-end blocks extracted) at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc).
+**Crossing runs.** `make crossings` ran stress, track and convert with both front-end blocks extracted at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc). The first run, on commit 473982d, found two misses of the specification's 1.98 V. One was mended and the run was repeated on commit 3da7387:
 
 | Crossing | stress worst_v (V) | track error (LSB) | convert error (LSB) | convert residue (LSB) | convert stress (V) |
 |---|---|---|---|---|---|
-| ss_cold_hv | 1.992 | 0.0027 | 0 | 0.0025 | 1.973 |
+| ss_cold_hv | 1.970 (1.992 on 473982d) | 0.0028 | 0 | 0.0025 | 1.973 |
 | ff_hot_lv | 1.757 | 0.0035 | 0 | 0.0029 | 1.942 |
 | ss_hot_lowrc | 1.765 | 0.0023 | 0 | 0.0045 | 1.951 |
 | ff_cold_highrc | 1.964 | 0.0024 | 0 | 0.0055 | 1.987 |
 
-Tracking and the eight codes hold at every crossing. Two stress figures miss the specification's 1.98 V, and both stand on the pending list:
+Tracking and the eight codes hold at every crossing.
 
-- At ss_cold_hv the stress bench reads 1.992 V on the MSB switch's own gate-source voltage, in the window of full-scale input edges during boosted tracking. Slow devices at the high supply give the largest boost (0.90 VDD at least), and when the input steps, the narrow bottom-plate input devices of attempt 3 let the boost capacitor lag the input, which adds to the gate-source voltage. A copy of that deck with the devices at their earlier widths (1 and 2 um) was run to see whether the lag is the cause (result below).
-- At ff_cold_highrc the convert bench reads 1.987 V across the DAC driver NMOS of bit 3 on the N side, between its gate node down3 and its plate. The NOR gate that drives it overshoots vdda by about 0.1 V on a Miller kick, as trk did in the bootswitch, and the high-capacitance plate is still low at that moment. Loading the small bits' gate nodes in the DAC generator at both rails, as was done for trk, is the next step.
+- At ss_cold_hv the stress bench read 1.992 V on the MSB switch's own gate-source voltage, in the window of full-scale input edges. Slow devices at the high supply give the largest boost, and the bottom-plate input devices, narrowed in attempt 3, let the boost capacitor lag a falling input edge. On a copy of the deck, widening both devices back to 1 and 2 um read 1.970 V, and widening the NMOS alone read the same, while the ff_hot deck with both wide read 1.941 V and the ff_cold deck 1.962 V. The NMOS is now 1 um (the PMOS stays at 1 um), and ss_cold_hv reads 1.970 V.
+- At ff_cold_highrc the convert bench still reads 1.987 V, across the N-side DAC driver NMOS of bit 3 between its gate (held at ground) and its plate. A waveform rerun shows the plate of bit 3, parked at VREFP through its minimum-size PMOS driver, kicked to 1.986 V in 0.2 ns at the park in c15: the other plates of that side step from VREFN to VREFP together while the top plate still floats, and the top plate's step couples into the weakly held small plate. With high-capacitance passives the step is largest. Stronger drivers on the small bits, or parking the plates after trk_cm has closed, is the next step. The case stands on the pending list.
 
 **Layout rebuilt within the same second.** After two quick edits of a layout script, make saw the GDS as newer than the script, since both had the same second, and kept the old GDS, so one DRC report described the previous layout. `make -B` rebuilt it.
 
