@@ -19,7 +19,7 @@
 
 **Kicks above the rail.** The `lift` edge at turn-on kicked the pass node 0.1 V above VDD while the gate sat slightly below ground (2.01 V at ff_hot), and the cascode's lower node kicked the flag inverter's output above VDD when the gate boosted. Small MOS capacitors on both nodes damp the kicks.
 
-**Device stress at ff_cold, three recorded attempts.** In the first whole sign-off run (schematic) the stress bench read 2.052 V at ff_cold against the specification's 1.98 V. Attempt 1: the stack nodes between the two series PMOS of the phase decode (first_a, boost_a, drop_a) floated while both devices were off and were kicked above vdd; a 1 x 1 um NMOS capacitor on each brought the figure to 2.005 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`). The worst device was then the second delay stage: when slow1_b falls, the channel charge of the long devices xd4n and xd4p kicks slow2 to -0.12 V while it sits at ground, where its NMOS delay capacitor is not inverted. Attempt 2: a 1 x 1 um PMOS capacitor on slow2, inverted while slow2 is low, gave 1.985 V at ff_cold and 1.961 V at ff_hot (slow2 still reaches -0.095 V). Attempt 3: the NMOS delay capacitor replaced by a 3 x 3 um PMOS one gave 1.983 V, but the node then has little capacitance when high: the rising slow1_b edge kicked slow2 to 1.98 V and it fell within a nanosecond, so `late` no longer held the gate pull-down back at turn-off. The design keeps attempt 2; the whole sign-off run of 2026-12-24 read 1.985 V at ff_cold, 1.961 V at ff_hot and at most 1.889 V at the other corners. The stress bench also prints the same worst over the window of each case (power-up, previous code, input edge, reset assertion), which the project's own rows judge; at ff_cold each window read between 1.982 V and 1.985 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`), and in a direct ngspice run of that deck with the delay node's two pairs printed beside the window maximum, the largest voltage in every window was across the PMOS between slow2 and vdda. The row and the three own stress rows stay on the pending list with their figures; a capacitor on slow2 that is inverted at both rails (NMOS and PMOS of equal size, with shorter delay devices to keep the delay) is the next step, to be taken with the tuning across corners.
+**Device stress at ff_cold, three recorded attempts.** In the first whole sign-off run (schematic) the stress bench read 2.052 V at ff_cold against the specification's 1.98 V. Attempt 1: the stack nodes between the two series PMOS of the phase decode (first_a, boost_a, drop_a) floated while both devices were off and were kicked above vdd; a 1 x 1 um NMOS capacitor on each brought the figure to 2.005 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`). The worst device was then the second delay stage: when slow1_b falls, the channel charge of the long devices xd4n and xd4p kicks slow2 to -0.12 V while it sits at ground, where its NMOS delay capacitor is not inverted. Attempt 2: a 1 x 1 um PMOS capacitor on slow2, inverted while slow2 is low, gave 1.985 V at ff_cold and 1.961 V at ff_hot (slow2 still reaches -0.095 V). Attempt 3: the NMOS delay capacitor replaced by a 3 x 3 um PMOS one gave 1.983 V, but the node then has little capacitance when high: the rising slow1_b edge kicked slow2 to 1.98 V and it fell within a nanosecond, so `late` no longer held the gate pull-down back at turn-off. The design keeps attempt 2; the whole sign-off run of 2026-12-24 read 1.985 V at ff_cold, 1.961 V at ff_hot and at most 1.889 V at the other corners. The stress bench also prints the same worst over the window of each case (power-up, previous code, input edge, reset assertion), which the project's own rows judge; at ff_cold each window read between 1.982 V and 1.985 V (`signoff sim signoff/rhosa.toml stress --corner ff_cold`), and in a direct ngspice run of that deck with the delay node's two pairs printed beside the window maximum, the largest voltage in every window was across the PMOS between slow2 and vdda. The row and the three own stress rows stay on the pending list with their figures; a capacitor on slow2 that is inverted at both rails (NMOS and PMOS of equal size, with shorter delay devices to keep the delay) is the next step, to be taken with the tuning across corners. The delay cell was rebuilt instead, as below.
 
 **Device stress, the delay cell rebuilt.** The capacitor attempts above could not stop the kick, because its source was the channel charge of the long switching devices themselves. The delay cell was rebuilt, and its attempts are counted afresh. Every figure below is from the schematic, in `signoff sim signoff/rhosa.toml stress` runs at the corner named.
 
@@ -27,16 +27,15 @@
 - Attempt 2 split the pull-down the same way, as a short switch over a long starving device with its gate on vdd. It also doubled the pass node's MOS capacitor, put NMOS capacitors on the starved inverters' source nodes (kicked 65 mV above vdda) and a PMOS capacitor on `first`, and doubled the capacitors on first_a and on the flag node. ff_cold read 1.940 V. The worst device was then the flag inverter, whose long PMOS (0.42/1 um) kicked `low` 52 mV above vdda when the gate boosted.
 - Attempt 3 split that PMOS into a short device over a long starving one. ff_cold read 1.939 V, but ff_hot read 1.975 V. There, at the boost edge, the heavier pass node lagged the bottom plate by 0.26 V, and the pass PMOS saw 1.975 V. Narrower bottom-plate input devices (xbot_n 0.5 um, xbot_p 1 um) slow the bottom plate's rise to what pass can follow. The two rejected sizes were run as variants of the stress deck at both fast corners (1.956 V at ff_hot with the pass capacitor at its old size). The design keeps attempt 3 with the narrow devices: 1.939 V at ff_cold, 1.937 V at ff_hot, 1.855 V at tt, 1.837 V at ss_cold and 1.764 V at ss_hot. The turn-on delay from trk to late is 9.2 to 9.5 ns at ff_cold and 12.1 to 12.5 ns at ff_hot, and the boost is at least 0.90 VDD at every corner.
 
-**Device stress at the tighter tolerance.** The stress bench ran at ngspice's default reltol of 1e-3 until the kicks above were chased. A copy of the ff_cold deck at reltol 1e-4 read 2.000 V on the same design, and at 1e-5 it read 2.006 V. The worst node was trk at the bootswitch input, the output of the kit's and2b_1, which the Miller kick of its own input edge drove 110 mV above vdda, because it drives only small gates. trk_b and lift did the same by 50 to 80 mV. The default tolerance had smoothed these edges over, so the stress bench now runs at reltol 1e-4, and two more attempts were made at that tolerance.
+**Device stress at the tighter tolerance.** The stress bench ran at ngspice's default reltol of 1e-3 until the kicks above were chased. A copy of the ff_cold deck at reltol 1e-4 read 2.000 V on the same design, and at 1e-5 it read 2.006 V. The worst node was trk at the bootswitch input, the output of the kit's and2b_1, which the Miller kick of its own input edge drove 110 mV above vdda, because it drives only small gates. trk_b and lift did the same by 50 to 80 mV. The default tolerance had smoothed these edges over, so the stress bench now runs at reltol 1e-4, and the attempts below were made at that tolerance.
 
 - Attempt 4 loaded trk, trk_b and lift with an NMOS and a PMOS capacitor each, so each is loaded at both rails. ff_cold read 1.974 V and ff_hot 1.966 V. The worst device at ff_cold was then the bottom-plate PMOS. At turn-off the gate pull-down dragged the boost capacitor's top plate down by 90 mV before the heavy pass node had risen, and the weak bottom-plate hold (0.42/0.5 um) let the bottom plate follow to 87 mV below ground.
 - Attempt 5 put the pass node's capacitor back to 1 x 1 um, so pass rises in time, and shortened the bottom-plate hold to 0.42/0.3 um. Two other sizes were run as variants of the ff_cold and ff_hot decks: the hold at 0.15 um read 1.974 V at ff_cold (xpass_follow), and the old pass capacitor alone 1.970 V. The design keeps attempt 5: 1.959 V at ff_cold, 1.951 V at ff_hot, 1.863 V at tt, 1.830 V at ss_cold and 1.778 V at ss_hot, and tracking stays under 0.004 LSB at every corner (`signoff sim signoff/rhosa.toml stress track`, schematic bootswitch, extracted cmswitch).
 
-Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost ratio (below), attempt 5 read 1.979 V at ff_cold, 1 mV inside the limit. The gate pull-down again dragged the top plate before pass had risen, now with the extracted plate's wiring in the way. Attempt 6 lengthened the pull-down's starving device from 0.3 to 0.5 um, which was tried beside thinner lift capacitors (1.961 V) on copies of the extracted ff_cold deck and read 1.963 V there and 1.941 V at ff_hot. In the sign-off run of the extracted design (commit 3da7387, with the bottom-plate NMOS widened for the crossings below) it reads 1.963 V at ff_cold, 1.941 V at ff_hot, 1.866 V at tt, 1.862 V at ss_cold and 1.782 V at ss_hot. The row is met with 17 mV of margin, but the aim of 1.95 V is missed by 13 mV at ff_cold.
+Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost ratio (below), attempt 5 read 1.979 V at ff_cold, 1 mV inside the limit. The gate pull-down again dragged the top plate before pass had risen, now with the extracted plate's wiring in the way. Attempt 6 lengthened the pull-down's starving device from 0.3 to 0.5 um, which was tried beside thinner lift capacitors (1.961 V) on copies of the extracted ff_cold deck and read 1.963 V there and 1.941 V at ff_hot. In the sign-off run of the extracted design (commit 3da7387, with the bottom-plate NMOS widened for the crossings below) it reads 1.963 V at ff_cold, 1.941 V at ff_hot, 1.866 V at tt, 1.862 V at ss_cold and 1.782 V at ss_hot. The row is met with 17 mV of margin, but the aim of 1.95 V is missed by 13 mV at ff_cold. The gate itself still dips about 50 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance, and the pass PMOS sees that dip against pass at vdda.
 
 **Boost ratio of the drawn bootswitch.** The first extraction read a boost of 0.848 VDD at ff_hot against the 0.85 VDD of the timing budget, with 0.872 VDD on the schematic. The wiring of the gate net had already been cut from 12 fF to 4.65 fF by joining the eleven bit switches under one poly bar with no contacts of their own, and each further trim was worth under 0.001 VDD. The boost capacitor went from 13 x 13 um to 14 x 14 um, and the extracted ratio is now 0.865 VDD at ff_hot and 0.878 to 0.904 VDD at the other corners. On the schematic, whose estimated junction areas were dropped at the same time, the stress at ff_cold went from 1.959 V to 1.967 V.
 
-The gate itself still dips about 50 mV below ground when the drivers move the plates at c5, through the bit switches' gate-drain capacitance, and the pass PMOS sees that dip against pass at vdda.
 
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
 
