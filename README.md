@@ -107,7 +107,7 @@ Run times, one ngspice thread a run, in minutes, from the sign-off run of commit
 | fault inverted_trk | stress and track again with trk inverted | 2.3 | 2.5 | 2.3 | 2.5 | 2.5 |
 | fault no_park | convert again without the park | | | | 5.3 | 4.4 |
 
-The runs add up to about 110 CPU-minutes, against the 170 budgeted for this stage. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. In the run of commit 3da7387, which shared the machine with one waveform rerun, the runs added up to about 124 CPU-minutes and the rhosa configuration took 23 min. The whole of CI on a clean clone took CI_TIME.
+The runs add up to about 110 CPU-minutes, against the 170 budgeted for this stage. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. In the run of commit 3da7387, which shared the machine with one waveform rerun, the runs added up to about 124 CPU-minutes and the rhosa configuration took 23 min. The whole of CI on a clean clone of commit 25c19d9 with an empty HOME, with installation, build, tests and the three sign-offs, took 28 min on eight cores (1671 s, of which 1629 s for the rhosa configuration), on a machine that already had the tools installed, and ended with exit code 0. Its figures equal those of the run of 3da7387 above.
 
 ## Layout of the repository
 
