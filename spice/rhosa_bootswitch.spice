@@ -48,7 +48,7 @@ xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ gentle, so pas
 
 * TURN-ON DELAY
 * Two minimum-length inverters, each starved through a long device whose gate
-* sits on a rail, into MOS capacitors, hold the boost back by about 15 ns at ff,
+* sits on a rail, into MOS capacitors, hold the boost back by 9 to 12 ns at ff,
 * several plate time constants. The switching devices are short so that their
 * channel charge cannot kick the slow nodes past the rails, and each slow node
 * carries an NMOS and a PMOS capacitor, so it is loaded at both rails. The first
