@@ -19,7 +19,8 @@ LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tc
 .PHONY: all cosim synth generated layout layout-png convert test crossings convergence clean
 .DELETE_ON_ERROR:
 
-STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
+STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc \
+            benches/model_frontend.stim.inc
 GENERATED := spice/rhosa_cdac.spice $(STIMULI) benches/stress.probes.inc
 
 all: cosim synth generated layout

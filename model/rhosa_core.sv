@@ -25,7 +25,6 @@ module rhosa_core (
   real    offset;                 // comparator trip point in top_p - top_n, V
   real    noise;                  // comparator input-referred noise, V rms, an estimate from .noise
   real    sampling_noise;         // kT/C of one top plate, V rms
-  real    decision;               // clock edge to cmp, ns
   integer seed;
 
   string        path;
@@ -50,7 +49,6 @@ module rhosa_core (
         "offset":         offset = value;
         "noise":          noise = value;
         "sampling_noise": sampling_noise = value;
-        "decision":       decision = value;
         "seed":           seed = $rtoi(value);
         "weight_pd":      weight_p[10] = value;
         "weight_nd":      weight_n[10] = value;
@@ -68,7 +66,7 @@ module rhosa_core (
       endcase
     end
     $fclose(file);
-    if (found != 37) $fatal(1, "rhosa_core: %0d parameters in %s, 37 expected", found, path);
+    if (found != 36) $fatal(1, "rhosa_core: %0d parameters in %s, 36 expected", found, path);
   end
 
   // SAMPLING
@@ -123,16 +121,20 @@ module rhosa_core (
 
   // COMPARATOR
   // outp is high when top_p - top_n exceeds the offset, and the SR latch
-  // holds it through the comparator's reset half cycle.
+  // holds it through the comparator's reset half cycle. The decision time
+  // is fixed near the comparator bench's, since the codes do not depend on
+  // it while it stays within the half cycle.
+  localparam real DECISION = 4.0;  // ns
+
   initial cmp = 1'b0;
 
   always @(posedge clk_cmp) begin
     real input_difference;
     if ((^{trk_cm, trk_in, dac_en, dac_p, dac_n}) === 1'bx) begin
-      cmp <= #(decision) 1'bx;
+      cmp <= #(DECISION) 1'bx;
     end else begin
       input_difference = top_p() - top_n() - offset + noise * gauss();
-      cmp <= #(decision) input_difference > 0.0;
+      cmp <= #(DECISION) input_difference > 0.0;
     end
   end
 

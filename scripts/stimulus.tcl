@@ -99,12 +99,14 @@ proc stimulus::now {} {
 #   -step {C P N} the inputs step to P and N at cycle C of tracking
 #   -reset C      reset is asserted at cycle C, and the next conversion
 #                 starts eight cycles later
+#   -hold N       cycles from the sampling edge to the next c0 (12 in
+#                 normal operation); the sample is read two cycles earlier
 proc stimulus::convert {inp inn word args} {
     variable time
     variable period
     variable samples
     variable holds
-    array set option {-track 4 -step {} -reset {}}
+    array set option {-track 4 -step {} -reset {} -hold 12}
     array set option $args
     set start $time
 
@@ -133,17 +135,18 @@ proc stimulus::convert {inp inn word args} {
 
     # c4: top plates float, then the bottom plates half a cycle later
     set track $option(-track)
+    set hold $option(-hold)
     lappend samples [expr {$start + $track * $period - 2e-9}]
-    lappend holds [expr {$start + ($track + 10) * $period}]
+    lappend holds [expr {$start + ($track + $hold - 2) * $period}]
     set_at [expr {$start + $track * $period}] trk_cm 0
     set_at [expr {$start + ($track + 0.5) * $period}] trk_in 0
 
     # c5 to c15: fixed code, then park after bit 0
     set_at [expr {$start + ($track + 1) * $period}] dac_en 1
     code [expr {$start + ($track + 1) * $period}] $word
-    set_at [expr {$start + ($track + 11.5) * $period}] trk_cm 1
-    park [expr {$start + ($track + 11.5) * $period}]
-    set time [expr {$start + ($track + 12) * $period}]
+    set_at [expr {$start + ($track + $hold - 0.5) * $period}] trk_cm 1
+    park [expr {$start + ($track + $hold - 0.5) * $period}]
+    set time [expr {$start + ($track + $hold) * $period}]
 }
 
 # A differential sine of PEAK volts on each side rides on the input levels

@@ -1,0 +1,76 @@
+# Convert bench: the whole converter on transistors, with the logic through
+# d_cosim, converts eight DC inputs (benches/convert.sp); then the real-number
+# model, built from the blocks' benches at the same corner with nominal
+# devices and its noise off, converts the same eight inputs. Either failing
+# fails the bench.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spectrum.tcl]
+source [file join $root tcl model.tcl]
+
+proc fail {message} {
+    puts stderr "convert bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; the bench runs under signoff"
+    }
+}
+set work $env(SIGNOFF_DIR)
+set codes {12 1011 150 873 300 723 450 573}
+
+# TRANSISTORS
+if {[catch {model::simulate benches/convert.sp [file join $work transistors] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} circuit]} {
+    fail $circuit
+}
+set circuit_codes {}
+if {[catch {
+    foreach name {error_lsb residue_lsb stress_v} {
+        set $name [model::figure $circuit $name convert.sp]
+    }
+    for {set conversion 1} {$conversion <= [llength $codes]} {incr conversion} {
+        lappend circuit_codes [expr {int([model::figure $circuit code$conversion convert.sp])}]
+    }
+} message]} {
+    fail $message
+}
+
+# MODEL
+if {[catch {model::characterise [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} result]} {
+    fail $result
+}
+lassign $result parameters residual_lsb
+dict set parameters noise 0.0
+dict set parameters sampling_noise 0.0
+set levels [file join $work levels.txt]
+set channel [open $levels w]
+foreach code $codes {
+    puts $channel [format %.9g [expr {($code - 511.5) * $model::lsb}]]
+}
+close $channel
+if {[catch {model::convert [file join $work model] $parameters +dc=$levels} model_codes]} {
+    fail $model_codes
+}
+if {[llength $model_codes] != [llength $codes]} {
+    fail "the model gave [llength $model_codes] codes for [llength $codes] inputs"
+}
+
+# AGREEMENT
+set code_diff 0
+foreach expected $codes circuit_code $circuit_codes model_code $model_codes {
+    puts "code $expected: transistors $circuit_code, model $model_code"
+    set code_diff [expr {max($code_diff, abs($circuit_code - $model_code))}]
+}
+if {[catch {model::frontend_thd $parameters} frontend_thd]} {
+    fail "front-end spectrum: $frontend_thd"
+}
+
+puts "error_lsb = $error_lsb"
+puts "residue_lsb = $residue_lsb"
+puts "stress_v = $stress_v"
+puts "code_diff_lsb = $code_diff"
+puts [format "model_frontend_thd_dbc = %.3f" $frontend_thd]
+puts [format "model_fit_residual_lsb = %.5f" $residual_lsb]
