@@ -13,8 +13,7 @@ namespace eval logic_testbench {
 # IDEAL CORE
 # Parameters of the model with ideal weights and no noise, offset or hold error
 proc logic_testbench::ideal_core {} {
-    set core [dict create vrefp 1.3 vrefn 0.5 vcm 0.9 offset 0 noise 0 sampling_noise 0 \
-        decision 4 seed 1]
+    set core [dict create vrefp 1.3 vrefn 0.5 vcm 0.9 offset 0 noise 0 sampling_noise 0 seed 1]
     foreach side {p n} {
         for {set bit 0} {$bit < 10} {incr bit} {
             dict set core weight_$side$bit [expr {1 << $bit}]

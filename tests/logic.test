@@ -55,7 +55,7 @@ test logic-1.9 {an empty log is refused} -body {
 
 # CORE PARAMETERS
 
-test logic-2.1 {the ideal core file holds the model's 37 parameters, one a line} -body {
+test logic-2.1 {the ideal core file holds the model's 36 parameters, one a line} -body {
     file mkdir $work
     set path [file join $work core.txt]
     logic_testbench::write_core $path [logic_testbench::ideal_core]
@@ -65,7 +65,7 @@ test logic-2.1 {the ideal core file holds the model's 37 parameters, one a line}
     list [llength $lines] [llength [lsearch -all -not -regexp $lines {^[a-z_]+[0-9d]? -?[0-9.]+$}]] \
         [lsearch -inline $lines {weight_p9 *}] [lsearch -inline $lines {weight_nd *}] \
         [lsearch -inline $lines {vrefp *}] [lsearch -inline $lines {noise *}]
-} -result {37 0 {weight_p9 512} {weight_nd 1} {vrefp 1.3} {noise 0}}
+} -result {36 0 {weight_p9 512} {weight_nd 1} {vrefp 1.3} {noise 0}}
 
 # BENCH REFUSALS
 # The bench runs from a copy of its sources, so that a file can be left out
