@@ -1,0 +1,3 @@
+Deck case whose include does not exist
+.include benches/no_such_file.inc
+.end
