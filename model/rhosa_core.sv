@@ -61,7 +61,7 @@ module rhosa_core (
           else if (name >> 8 == "hold_" && index >= 0 && index <= 6)
             hold[index] = value;
           else
-            $fatal(1, "rhosa_core: unknown parameter %s", name);
+            $fatal(1, "rhosa_core: unknown parameter %0s", name);
         end
       endcase
     end
