@@ -16,7 +16,7 @@ DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim synth generated layout layout-png convert test crossings convergence clean
+.PHONY: all cosim synth generated layout layout-png convert test crossings convergence flow clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
@@ -45,6 +45,11 @@ convert: all
 # (about three hours of CPU)
 convergence: all
 	tclsh scripts/convergence.tcl
+
+# The control logic through the OpenROAD flow in $(BUILD)/flow, printing
+# its slack at the slow and fast corners and its route violations
+flow:
+	tclsh scripts/flow.tcl
 
 # Stress, track and convert at the crossings of the supply, process and
 # passive corners, outside CI (about an hour of CPU)
