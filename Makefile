@@ -16,7 +16,7 @@ DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim synth generated layout layout-png convert test crossings convergence clean
+.PHONY: all cosim synth generated layout layout-png convert test crossings convergence fft powerup clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc
@@ -50,6 +50,16 @@ convergence: all
 # passive corners, outside CI (about an hour of CPU)
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# The whole converter's FFT at tt in PARTS parallel runs of CONVERSIONS, outside CI
+PARTS ?= 8
+CONVERSIONS ?= 16
+fft: all
+	tclsh scripts/fft.tcl $(PARTS) $(CONVERSIONS)
+
+# Power-up with the references and vcm ahead of vdda (design review R4), outside CI
+powerup: all
+	tclsh scripts/powerup.tcl
 
 # GENERATED SOURCES
 # Committed beside their generators; CI rebuilds them and checks that
