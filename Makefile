@@ -16,7 +16,7 @@ DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim synth generated layout layout-png convert test crossings convergence flow fft powerup clean
+.PHONY: all cosim synth generated layout layout-png plots convert test crossings convergence flow fft powerup clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc \
@@ -109,6 +109,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 		< /dev/null > $*.log 2>&1
 	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+# The datasheet's curves from the model bench at tt and the record of
+# make fft; committed, and CI does not redraw them
+plots: all
+	$(PYTHON_EXE) -c 'import matplotlib' 2>/dev/null || $(PYTHON_EXE) -m pip install -q matplotlib
+	tclsh scripts/datasheet_data.tcl
+	$(PYTHON_EXE) scripts/plots.py $(BUILD)/datasheet doc
 
 # Committed pictures; CI does not redraw them
 doc/%_layout.png: $(BUILD)/layout/%.gds scripts/render_layout.py

@@ -1,0 +1,120 @@
+# Data behind the datasheet's plots, written to build/datasheet: the
+# model's spectrum and linearity at tt from one mismatch sample of the model
+# bench, and the transistor FFT of `make fft` beside the model's spectrum
+# for the same input. scripts/plots.py draws them.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tcl/spectrum.tcl
+source tcl/model.tcl
+
+set folder build/datasheet
+file mkdir $folder
+set sample 1
+
+proc fail {message} {
+    puts stderr "datasheet data: $message"
+    exit 1
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc read_core {path} {
+    set parameters [dict create]
+    foreach line [split [model::read_file $path] \n] {
+        if {[llength $line] == 2} {
+            dict set parameters {*}$line
+        }
+    }
+    return $parameters
+}
+
+# Power of each bin in dB below the fundamental's, and the figures
+proc spectrum_lines {codes cycles title} {
+    set figures [spectrum::analyse $codes $cycles]
+    set power [spectrum::power_spectrum $codes]
+    set carrier [lindex $power $cycles]
+    set lines [list "# $title" [format "# sndr_db %.2f sfdr_db %.2f thd_dbc %.2f" \
+        [dict get $figures sndr_db] [dict get $figures sfdr_db] [dict get $figures thd_db]]]
+    set count [llength $codes]
+    for {set bin 1} {$bin < [llength $power]} {incr bin} {
+        lappend lines [format "%.6f %.2f" [expr {double($bin) / $count}] \
+            [expr {10 * log10(max([lindex $power $bin], 1e-30) / $carrier)}]]
+    }
+    return [list $lines $figures]
+}
+
+# MODEL BENCH
+# One signoff sim of the model bench at tt gives every sample's parameters
+# and codes; sample 1 is plotted.
+if {[catch {exec signoff sim signoff/rhosa.toml model --corner tt >@ stdout 2>@ stderr} message]} {
+    fail "the model bench failed: $message"
+}
+set run [glob -nocomplain build/signoff/rhosa.sim.model/spec/model/tt_sample_$sample]
+if {$run eq ""} {
+    fail "no run folder of tt sample $sample"
+}
+set parameters [read_core [file join $run model core.txt]]
+set codes [lmap value [model::read_numbers [file join $run model codes.txt]] {expr {int($value)}}]
+lassign [spectrum_lines $codes 511 "model, tt, mismatch sample $sample, 1.5 Vppd at 511/1024 of fs, 1024 points"] lines
+write_lines [file join $folder model_spectrum.txt] $lines
+
+# LINEARITY
+# A ramp of 32 points a code through the model with its noise off; code
+# widths from the histogram, the end codes left out.
+set points 32
+dict set parameters noise 0.0
+dict set parameters sampling_noise 0.0
+set levels {}
+for {set index 0} {$index < 1024 * $points} {incr index} {
+    lappend levels [format %.9g [expr {(($index + 0.5) / $points - 512) * $model::lsb}]]
+}
+write_lines [file join $folder ramp.txt] $levels
+if {[catch {model::convert [file join $folder ramp] $parameters +dc=[file join $folder ramp.txt]} ramp]} {
+    fail $ramp
+}
+set count [lrepeat 1024 0]
+foreach code $ramp {
+    lset count $code [expr {[lindex $count $code] + 1}]
+}
+set widths [lrange $count 1 end-1]
+set mean [expr {([tcl::mathop::+ {*}$widths]) / double([llength $widths])}]
+set lines [list "# model, tt, mismatch sample $sample, noise off, ramp of $points points a code" "# code dnl_lsb inl_lsb"]
+set inl 0.0
+set worst_dnl 0.0
+set worst_inl 0.0
+for {set code 1} {$code < 1023} {incr code} {
+    set dnl [expr {[lindex $count $code] / $mean - 1}]
+    set inl [expr {$inl + $dnl}]
+    set worst_dnl [expr {max($worst_dnl, abs($dnl))}]
+    set worst_inl [expr {max($worst_inl, abs($inl))}]
+    lappend lines [format "%d %.4f %.4f" $code $dnl $inl]
+}
+lset lines 0 "[lindex $lines 0], worst DNL [format %.3f $worst_dnl] LSB, worst INL [format %.3f $worst_inl] LSB"
+write_lines [file join $folder model_linearity.txt] $lines
+
+# TRANSISTOR FFT
+# The record of `make fft`, and the model with sample 1's parameters on the
+# same input: 128 points at 63/128 of fs
+set fft build/fft/codes.txt
+if {![file readable $fft]} {
+    fail "no transistor record at $fft; run make fft first"
+}
+set codes [lmap value [model::read_numbers $fft] {expr {int($value)}}]
+lassign [spectrum_lines $codes 63 "transistors, tt, nominal devices, 1.5 Vppd at 63/128 of fs, 128 points"] lines circuit
+write_lines [file join $folder fft_spectrum.txt] $lines
+set parameters [read_core [file join $run model core.txt]]
+if {[catch {model::convert [file join $folder model_fft] $parameters +sine=0.75 \
+        +frequency=[expr {63.0 / 128 * 1e6}] +points=128} codes]} {
+    fail $codes
+}
+lassign [spectrum_lines $codes 63 "model, tt, mismatch sample $sample, 1.5 Vppd at 63/128 of fs, 128 points"] lines model
+write_lines [file join $folder model_fft_spectrum.txt] $lines
+foreach {name figures} [list transistors $circuit model $model] {
+    puts [format "%s at 63/128: sndr_db %.2f sfdr_db %.2f thd_dbc %.2f" $name \
+        [dict get $figures sndr_db] [dict get $figures sfdr_db] [dict get $figures thd_db]]
+}
