@@ -6,8 +6,7 @@ round found R1 to R7, the second round the cases S1 to S4. The landed
 converter was reviewed once more by reading its netlists, benches and logic,
 which found L1 to L6. Each finding is
 listed with its failing case, its severity, the fix and the test or run that
-covers it. A row whose test belongs to a part not built yet names that part,
-and the part is on the pending list.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +35,9 @@ and the part is on the pending list.
      - In reset dac_en is high and every plate is parked on VREFP; the first
        cycle after reset is c15.
      - stress bench, first sample at +FS and -FS after the supply ramp and
-       reset; logic reset test (logic part, pending).
+       reset; the logic bench checks the outputs' reset values at every
+       assertion and counts unknown outputs after reset on the RTL and the
+       synthesised netlist (rows logic_bench and logic_reset).
    * - R3
      - With trk_in inverted, or the boost dead, the track and stress benches
        still print a passing figure.
@@ -54,8 +55,10 @@ and the part is on the pending list.
      - major
      - Pin rule: references, vcm and inputs stay below vdda + 0.3 V. Every
        bench ramps them together with vdda from 0 V.
-     - All benches ramp from 0 V. The out-of-CI run with references first and
-       a 10 us vdda ramp has not been made yet (datasheet part, pending).
+     - All benches ramp from 0 V. make powerup, outside CI, applies the
+       references, vcm and inputs before a 10 us vdda ramp to 1.71 V: 47 mA
+       from vrefp and 0.18 mA from vcm while vdda is at 0 V, against 7 uA at
+       most with the pins ramped together (design notes, datasheet).
    * - R5
      - No CPU budget for CI.
      - major
@@ -67,14 +70,17 @@ and the part is on the pending list.
      - major
      - cmp (outp) high clears the bit under trial, and outp is high when
        top_p > top_n.
-     - convert bench, whose first code is 12; the model's charge-equation
-       case in the logic bench (model and logic parts, pending).
+     - convert bench, whose first code is 12; the logic bench converts codes
+       12 and 1011 at their centres through the model's charge equation, which
+       takes the comparison from the top-plate voltages and not from an
+       assumed sense.
    * - R7
      - Budgets were sized at nominal capacitance and DAC settling was never
        measured.
      - minor
      - Budgets per corner. The convert bench prints the largest settling
-       residue at a clk_cmp edge.
+       residue at a clk_cmp edge. It stays under 0.006 LSB at every corner,
+       so the model settles the plates at once and has no settling term.
      - convert bench residue_lsb at every corner; the cdac block bench for
        the step that clears bit 9 and sets bit 8.
    * - S1

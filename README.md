@@ -63,29 +63,33 @@ The bootswitch's eleven bit switches share one poly gate bar, so the boosted gat
 
 | Target | What it runs | Result |
 |---|---|---|
+| `make fft` | the whole converter on transistors at tt, with the logic through d_cosim, converting 128 points of a 1.5 Vppd sine at 63/128 of fs, split into 8 parallel runs of 16 conversions, each with its own supply ramp, reset release and one discarded conversion | SNDR 61.80 dB, SFDR 71.44 dB, THD -73.45 dBc, ENOB 9.97 (commit 7735581, 2026-12-25, 20.2 min on eight cores); the model's figures for the same input are in the datasheet |
+| `make powerup` | vrefp, vrefn, vcm and the inputs applied before vdda ramps from 0 to 1.71 V over 10 us at tt, and again ramped with vdda (design review R4) | with vdda at 0 V the pins draw 47 mA from vrefp, 0.18 mA from vcm and 0.82 mA from inn; ramped with vdda, 7 uA at most; codes 12 and 1011 right after power-up in both (commit b125f57) |
 | `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
 | `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress reads at most 1.970 V on the stress bench, and 1.987 V on the convert bench at ff, 1.89 V, -40 C with high passives, which misses 1.98 V and stands on signoff/pending (design notes) |
+| `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | worst setup and hold slack and route violations |
+| `make plots` | the model bench at tt, a ramp through the model, and the record of `make fft`, drawn into doc/ | the datasheet's curves |
 | `make layout-png` | the two layout pictures from the built GDS | committed in doc/ |
 
 ## Usage
 
-The main job converts the eight DC inputs of the specification on the whole converter at the typical corner, with the logic in Verilator through d_cosim, and prints the eight codes beside the expected ones:
+The main job converts the eight DC inputs of the specification on the whole converter at the typical corner, with the logic in Verilator through d_cosim, and then runs the real-number model on the same inputs. It prints the largest code error, settling residue, device stress and code difference from the model, and the run's command.log under build/signoff/rhosa.sim.convert lists every code of both:
 
     make convert
 
-The tests (spectrum and linearity code, logic sequence, gate-netlist converter):
+The tests (spectrum, linearity and model code, the logic bench's reader, logic sequence, gate-netlist converter):
 
     make test
 
-Both need `make all` first, which builds the co-simulation library, the gate-level netlist of the logic, the generated sources and the two layouts.
+Both need `make all` first, which builds the co-simulation library, the gate-level netlist of the logic, the generated sources and the two layouts. The datasheet is doc/datasheet.md.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool installed on the machine; it is needed to run the benches and is not part of this repository. Magic, netgen and KLayout, which it calls for the drawn blocks, come with the machine too. Three configurations are signed off:
+The project is judged by `signoff`, the sign-off tool installed on the machine; it is needed to run the benches and is not part of this repository. Magic, netgen and KLayout, which it calls for the drawn blocks, come with the machine too, as do OpenROAD and OpenROAD-flow-scripts (the flow bench), Icarus Verilog (the model and logic benches) and Verilator (d_cosim). Three configurations are signed off:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress) and no_park (stress_logic_sequence) |
+| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress), no_park (stress_logic_sequence), trial_shift (logic_bench) and comparator_small_pair (sndr) |
 | signoff/rhosa_bootswitch.toml | analog | DRC, LVS and the boost ratio on the extracted bootswitch, and its planted layout fault |
 | signoff/rhosa_cmswitch.toml | analog | DRC, LVS and the on-resistance on the extracted cmswitch, and its planted layout fault |
 

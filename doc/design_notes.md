@@ -82,3 +82,41 @@ Tracking and the eight codes hold at every crossing.
 **Simulator tolerance against 0.2 mV decisions.** At ngspice's default tolerances the comparator bench decided every 0.2 mV input wrongly. The comparator bench runs at reltol = 1e-5 and vntol = 1e-9, the cdac bench at reltol = 1e-4, and the convert bench at reltol = 1e-4, where the LSB decisions are half an LSB from their thresholds.
 
 **cmswitch sizing.** Sizing the LVT NMOS from a 1 um test device overestimated its resistance three times (49 kohm um at W = 1 against 14.5 kohm um at W = 10 to 16). The LVT PMOS is not off at ss_cold, as the architecture assumed, but gives 3.8 kohm at W = 7.
+
+## The real-number model
+
+The model (model/rhosa_core.sv) is the analog core's charge equation around the real rhosa_sar RTL, run in Icarus. Its parameters come from the blocks' benches at the run's corner and mismatch sample, run by the model bench before every model run:
+
+| Parameter | Bench | What it gives |
+|---|---|---|
+| Bit weights of both arrays, with the top-plate loads | benches/model_dac.sp | weight of each bit and the dummy as a multiple of an ideal unit, so the top-plate attenuation is in them |
+| Top-plate capacitance | benches/model_dac.sp | kT/C of each top plate at the corner's temperature |
+| Comparator offset | benches/comparator_offset.sp | trip point in top_p - top_n for that sample |
+| Comparator noise | benches/comparator_noise.sp | input-referred rms from .noise, an estimate, applied each decision from the seeded generator |
+| Hold error | benches/model_frontend.sp | polynomial in the input x and its slope s: 1, x, s, x^2, xs, x^3, x^2 s |
+
+- **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 12 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.006 LSB.
+- **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`), against -80.4 dBc from the thd bench at ss_cold with both front-end blocks extracted. At tt it gave -99.0 dBc, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
+- **No settling term.** The convert bench measures the DAC residue at every comparator edge on the transistors, and it stays under 0.006 LSB at every corner, so the model settles the plates at once.
+- **Icarus traps.** Strings read by `$fscanf` could not be compared (a vvp error at run time), so parameter names are read into a packed vector. `$isunknown` on a concatenation reported unknown for known bits, so the model tests `(^bits) === 1'bx`. A reset initialised to 0 at its declaration gives no falling edge, and the logic's flops stayed unknown; the harness sets it in an initial block.
+
+## The convert bench as a command
+
+The convert bench now runs the transistor deck itself, through the sign-off header and cell netlist, with the kit's standard cells and the project's include files written into the run deck, then runs the model. At tt its deck gave the same figures as the deck bench of the earlier sign-off run (codes, residue 0.0028 LSB, stress 1.97168 V), so the command adds nothing of its own to the circuit.
+
+## Planted fault that moves a model figure
+
+The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair.
+
+## Logic bench
+
+- The RTL drops dac_en at the rising edge of c0, the edge that raises trk_in, and not half a cycle earlier; dac_en must stay high through the low half of c15 to hold the park. trk_in and dac_en never overlap for longer than zero time in either run, and in the core each side's trk is trk_in and not dac_en.
+- If reset is asserted while clk_cmp is high, the kit clock gate's latch holds its enable and the pulse runs on until the clock falls. The logic bench allows that one pulse, and requires clk_cmp low from the next falling edge.
+
+## OpenROAD flow
+
+In the first cut the flow left clk_cmp unconstrained (no output delay), and check_setup listed it as an unconstrained endpoint. Its rising edge is now timed as data with a rise-only output delay, which brought the worst setup slack from 2.567 to 0.932 ns, the clk_cmp edge at the slow corner.
+
+## Power-up with the references first
+
+`make powerup` (commit b125f57) applied vrefp, vrefn, vcm and the inputs 0.5 us before vdda started a 10 us ramp to 1.71 V, at tt. With vdda at 0 V the drivers' source junctions drew 47 mA from vrefp, the cmswitch PMOS 0.18 mA from vcm and the input at 1.29 V 0.82 mA through the bootswitch. With every pin ramped together with vdda, no pin drew more than 7 uA. The two conversions after reset were right in both runs. The model holds vdda at 0 V with an ideal source and has no n-well resistance, so 47 mA is an upper bound, not a prediction for a board; the datasheet gives the pin rule.
