@@ -1,8 +1,3 @@
-# Data behind the datasheet's plots, written to build/datasheet: the
-# model's spectrum and linearity at tt from one mismatch sample of the model
-# bench, and the transistor FFT of `make fft` beside the model's spectrum
-# for the same input. scripts/plots.py draws them.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/spectrum.tcl
@@ -98,8 +93,9 @@ lset lines 0 "[lindex $lines 0], worst DNL [format %.3f $worst_dnl] LSB, worst I
 write_lines [file join $folder model_linearity.txt] $lines
 
 # TRANSISTOR FFT
-# The record of `make fft`, and the model with sample 1's parameters on the
-# same input: 128 points at 63/128 of fs
+# The record of `make fft`, and the model on the same input with the
+# parameters of a nominal run at tt: 128 points at 63/128 of fs, with the
+# model's noise estimate and without it
 set fft build/fft/codes.txt
 if {![file readable $fft]} {
     fail "no transistor record at $fft; run make fft first"
@@ -107,14 +103,28 @@ if {![file readable $fft]} {
 set codes [lmap value [model::read_numbers $fft] {expr {int($value)}}]
 lassign [spectrum_lines $codes 63 "transistors, tt, nominal devices, 1.5 Vppd at 63/128 of fs, 128 points"] lines circuit
 write_lines [file join $folder fft_spectrum.txt] $lines
-set parameters [read_core [file join $run model core.txt]]
-if {[catch {model::convert [file join $folder model_fft] $parameters +sine=0.75 \
-        +frequency=[expr {63.0 / 128 * 1e6}] +points=128} codes]} {
+
+if {[catch {exec signoff sim signoff/rhosa.toml model --corner tt --samples 0 >@ stdout 2>@ stderr} message]} {
+    fail "the nominal model bench failed: $message"
+}
+set nominal [glob -nocomplain build/signoff/rhosa.sim.model/spec/model/tt]
+if {$nominal eq ""} {
+    fail "no run folder of the nominal tt run"
+}
+set parameters [read_core [file join $nominal model core.txt]]
+set sine [list +sine=0.75 +frequency=[expr {63.0 / 128 * 1e6}] +points=128]
+if {[catch {model::convert [file join $folder model_fft] $parameters {*}$sine} codes]} {
     fail $codes
 }
-lassign [spectrum_lines $codes 63 "model, tt, mismatch sample $sample, 1.5 Vppd at 63/128 of fs, 128 points"] lines model
+lassign [spectrum_lines $codes 63 "model, tt, nominal devices, noise estimate on, 1.5 Vppd at 63/128 of fs, 128 points"] lines model
 write_lines [file join $folder model_fft_spectrum.txt] $lines
-foreach {name figures} [list transistors $circuit model $model] {
+dict set parameters noise 0.0
+dict set parameters sampling_noise 0.0
+if {[catch {model::convert [file join $folder model_fft_quiet] $parameters {*}$sine} codes]} {
+    fail $codes
+}
+set quiet [spectrum::analyse $codes 63]
+foreach {name figures} [list transistors $circuit model $model "model, noise off" $quiet] {
     puts [format "%s at 63/128: sndr_db %.2f sfdr_db %.2f thd_dbc %.2f" $name \
         [dict get $figures sndr_db] [dict get $figures sfdr_db] [dict get $figures thd_db]]
 }
