@@ -13,19 +13,26 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in a clean clone of commit 3da7387 on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists; the stress deck of that run at ff_cold was read and holds the extracted bootswitch (312 parasitic capacitors) and cmswitch. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit.
+Every figure below comes from `signoff run` on each configuration in the CI run of a clean clone of commit 8889bbf on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations at the same corner and mismatch sample.
 
 | Row | Limit | Figure | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
 | thd_front_end | at most -66 dBc | -80.4 dBc | ss_cold (tt -110.0, ss_hot -92.2, ff_cold -105.3, ff_hot -99.7) | extracted switches, rest netlists | 14.4 dB | met |
-| tracking | at most 0.5 LSB | 0.0035 LSB | ff_cold (tt 0.0034, ss_cold 0.0019, ss_hot 0.0013, ff_hot 0.0031) | extracted switches, rest netlists | 0.497 LSB | met |
+| tracking | at most 0.5 LSB | 0.0035 LSB | ff_cold (tt 0.0034, ss_cold 0.0019, ss_hot 0.0013, ff_hot 0.0031) | extracted switches, rest netlists | 0.496 LSB | met |
 | device_stress | at most 1.98 V | 1.963 V | ff_cold (tt 1.866, ss_cold 1.862, ss_hot 1.782, ff_hot 1.941) | extracted switches, rest netlists | 17 mV | met |
 | dc_codes_typical | at most 2 LSB | 0 LSB | tt; codes 12, 1011, 150, 873, 300, 723, 450, 573 | extracted switches, rest netlists | 2 LSB | met |
 | dc_codes | at most 2 LSB | 0 LSB | every corner; largest settling residue 0.0056 LSB at ff_cold | extracted switches, rest netlists | 2 LSB | met |
 | supply_current | at most 200 uA | 18.8 uA | tt (analog 8.7 uA, logic 10.1 uA) | extracted switches, rest netlists | 181 uA | met |
 | reference_current | none | 16.0 uA | tt | extracted switches, rest netlists | | measured |
-| sndr, sndr_stretch, sfdr_stretch, model_agreement | | | | | | no model yet, pending |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | no logic bench or flow yet, pending |
+| sndr | at least 56 dB | 59.87 dB | ff_hot, sample 8 of 8; 40 runs from 59.87 to 61.02 dB | model | 3.87 dB | met |
+| sndr_stretch | at least 58 dB | 59.87 dB | as sndr | model | 1.87 dB | met (stretch, printed) |
+| sfdr_stretch | at least 70 dB | 76.23 dB | ss_cold, sample 2 of 8; 40 runs from 76.23 to 80.29 dB | model | 6.23 dB | met (stretch, printed) |
+| model_agreement | at most 1 LSB | 0 LSB | every corner, the eight codes of dc_codes | model beside extracted switches, rest netlists | 1 LSB | met |
+| logic_bench | 0 | 0 failures | RTL and synthesised netlist around the model in Icarus | model and logic | 0 | met |
+| logic_reset | 0 | 0 unknown outputs | as logic_bench | logic | 0 | met |
+| logic_setup_slack | at least 0 ns | 0.932 ns | slow corner (ss, 100 C, 1.60 V Liberty), 5 % derate | routed logic | 0.932 ns | met |
+| logic_hold_slack | at least 0 ns | 0.149 ns | fast corner (ff, -40 C, 1.95 V Liberty), 5 % derate | routed logic | 0.149 ns | met |
+| logic_route_violations | 0 | 0 | the routed layout | routed logic | 0 | met |
 
 The project's own rows, each judging one case of the design review or one block:
 
@@ -46,7 +53,7 @@ The project's own rows, each judging one case of the design review or one block:
 | cmswitch_ron (rhosa_cmswitch configuration) | at most 1000 ohm | 741 ohm | ss_cold | extracted | 259 ohm | met |
 | bootswitch_vgs (rhosa_bootswitch configuration) | at least 0.85 VDD | 0.865 VDD | ff_hot | extracted | 0.015 VDD | met |
 
-The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. The verdicts of that run were SIGNOFF PASS for rhosa_cmswitch and rhosa_bootswitch, and SIGNOFF OPEN for rhosa: the model and logic rows have no bench yet, and the planted fault no_park is not caught. That fault deletes the park from the logic, and on this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it stays as a listed miss. The design notes give the run behind that.
+The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. {VERDICTS}
 
 ## Drawn blocks
 
@@ -95,23 +102,27 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times, one ngspice thread a run, in minutes, from the sign-off run of commit 473982d, which differs from the one above only in one device width of the bootswitch. With at most eight runs at once on eight cores, each is close to its CPU time.
+Run times, one ngspice thread a run, in minutes, from the CI run above (commit 8889bbf). With at most eight runs at once on eight cores, each is close to its CPU time. The machine of that run was slow: the same thd, power, stress and track decks ran 2.9 to 3.6 times faster in the sign-off run of commit 473982d (thd at tt 6.1 against 21.7 min, power 7.9 against 23.3, stress 2.2 against 7.2, track 0.7 against 2.0).
 
 | Bench | What it runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 6.1 | 6.4 | 5.8 | 8.3 | 6.4 |
-| convert | whole converter with the logic through d_cosim, eight codes, device stress | 5.7 | 6.1 | 4.9 | 5.3 | 4.7 |
-| power | whole converter with the logic as kit cells at transistor level | 7.9 | | | | |
-| stress | front end through the cases of the design review, reltol 1e-4 | 2.2 | 2.4 | 2.2 | 2.1 | 2.0 |
-| track | front end, four full-scale steps | 0.7 | 0.7 | 0.6 | 0.9 | 0.7 |
-| comparator, comparator_noise | rhosa_comparator alone | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| comparator_offset | rhosa_comparator, offset search, 8 mismatch samples a corner | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 |
-| cdac_weights | rhosa_cdac, small-signal bit weights, 8 mismatch samples a corner | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| bootswitch, cmswitch | the drawn blocks alone, in their own configurations | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| fault inverted_trk | stress and track again with trk inverted | 2.3 | 2.5 | 2.3 | 2.5 | 2.5 |
-| fault no_park | convert again without the park | | | | 5.3 | 4.4 |
+| thd | front end, 128 held samples, spectrum post script | 21.7 | 21.8 | 19.8 | 26.9 | 22.4 |
+| convert | whole converter with the logic through d_cosim, eight codes, device stress, then the model's block runs and the model on the same codes | 21.3 | 22.8 | 19.9 | 21.8 | 19.0 |
+| power | whole converter with the logic as kit cells at transistor level | 23.3 | | | | |
+| stress | front end through the cases of the design review, reltol 1e-4 | 7.2 | 8.5 | 7.1 | 8.8 | 7.2 |
+| track | front end, four full-scale steps | 2.0 | 2.0 | 1.9 | 2.5 | 2.0 |
+| model, each of 8 mismatch samples | DAC weights, comparator offset and noise, the 12-conversion front-end fit, then 1024 points of the model | 2.4 | 2.6 | 2.4 | 3.3 | 2.6 |
+| comparator, comparator_noise | rhosa_comparator alone | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| comparator_offset, cdac_weights | offset search and bit weights, 8 mismatch samples a corner, all 8 together | 1.4 | 1.2 | 1.2 | 1.3 | 1.2 |
+| logic | the RTL and the netlist around the model in Icarus | 0.4 | | | | |
+| flow | the OpenROAD flow on two threads (wall time) | 3.3 | | | | |
+| bootswitch, cmswitch | the drawn blocks alone, in their own configurations | {BLOCKS} | | | | |
+| fault inverted_trk | stress and track again with trk inverted | {FAULT_TRK} |
+| fault no_park | convert again without the park, at ff_cold and ff_hot | {FAULT_PARK} |
+| fault comparator_small_pair | the model bench with the small comparator pair, until the sndr row fails | {FAULT_PAIR} |
+| fault trial_shift | the logic bench with the trial bit shifted | 0.4 | | | | |
 
-The runs add up to about 110 CPU-minutes, against the 170 budgeted for this stage. The rhosa configuration took 20 min on eight cores and the two drawn blocks 14 s together. In the run of commit 3da7387, which shared the machine with one waveform rerun, the runs added up to about 124 CPU-minutes and the rhosa configuration took 23 min. The whole of CI on a clean clone of commit 25c19d9 with an empty HOME, with installation, build, tests and the three sign-offs, took 28 min on eight cores (1671 s, of which 1629 s for the rhosa configuration), on a machine that already had the tools installed, and ended with exit code 0. Its figures equal those of the run of 3da7387 above.
+{RUNTIME_TEXT}
 
 ## Layout of the repository
 

@@ -106,7 +106,7 @@ The convert bench now runs the transistor deck itself, through the sign-off head
 
 ## Planted fault that moves a model figure
 
-The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair.
+The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair. That choice was made on nominal runs. In the sign-off run of commit 8889bbf the faulted copy ran the sndr row on all 40 mismatch samples, and 37 of them stopped in the model bench's block benches: the minimum-size pair's offset lay outside the offset search's 40 mV bracket at 29 samples, and at 8 the noise bench's held pair carried 0.57 to 1.66 of its integration current, outside the bench's 0.8 to 1.25. A run without a value is an error, not a fail, so the fault is not caught and stands on the pending list as a listed miss. The three runs that finished read 54.7, 54.5 and 56.3 dB. The next step is a slip inside the benches' ranges (a pair of a quarter of the area), or offset and noise benches that still measure a pair this poor.
 
 ## Logic bench
 
@@ -120,3 +120,7 @@ In the first cut the flow left clk_cmp unconstrained (no output delay), and chec
 ## Power-up with the references first
 
 `make powerup` (commit b125f57) applied vrefp, vrefn, vcm and the inputs 0.5 us before vdda started a 10 us ramp to 1.71 V, at tt. With vdda at 0 V the drivers' source junctions drew 47 mA from vrefp, the cmswitch PMOS 0.18 mA from vcm and the input at 1.29 V 0.82 mA through the bootswitch. With every pin ramped together with vdda, no pin drew more than 7 uA. The two conversions after reset were right in both runs. The model holds vdda at 0 V with an ideal source and has no n-well resistance, so 47 mA is an upper bound, not a prediction for a board; the datasheet gives the pin rule.
+
+## Run time on a slower machine
+
+On one machine the unchanged decks ran about four times slower than in the earlier sign-off runs (thd at tt 23.7 min against 6.1 min, track 2.2 min against 0.7 min). The power deck then passed its 20-minute time-out at tt, and the sign-off failed with no supply current. The configuration now triples every time-out (patience = 3), which changes no figure. The FFT runs of `make fft` passed their own 60 minutes while they shared the machine with the sign-off at low priority, and that configuration now multiplies its time-outs by four.

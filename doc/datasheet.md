@@ -1,0 +1,158 @@
+# RHOSA datasheet
+
+RHOSA is a 10-bit, 1 MS/s fully differential successive-approximation ADC on SKY130, delivered as hard IP for the phase-current channels of a motor-control chip. It samples on the bottom plates of two binary-weighted arrays of MIM capacitors through clock-bootstrapped switches, resolves one bit per cycle of a 16 MHz clock with a StrongARM comparator, and gives a 10-bit offset-binary code once every sixteen cycles. Everything runs from one 1.71 to 1.89 V supply pair on 1.8 V devices, from -40 to 125 C.
+
+Every figure below names its source (model, schematic or extracted layout), its corner and the run that made it. "Extracted" means that both front-end blocks, rhosa_bootswitch and rhosa_cmswitch, are their extracted layouts (capacitance only), while the DAC arrays, the comparator and the kit's cells are their netlists with estimated junction areas. "Model" means the real-number SystemVerilog model, whose parameters come from block simulations at the same corner and mismatch sample.
+
+## Block diagram
+
+```
+ inp --> rhosa_bootswitch P --bpp[9:0],bppd--> rhosa_cdac P --top_p--+--> rhosa_comparator --cmp--> rhosa_sar --> data[9:0], valid
+              ^ trk_in                          ^ dac_p, dac_en     |          ^ clk_cmp               |
+ inn --> rhosa_bootswitch N --bpn[9:0],bpnd--> rhosa_cdac N --top_n--+          |                       +--> trk_cm, trk_in, clk_cmp,
+              ^ trk_in                          ^ dac_n, dac_en     |                                        dac_en, dac_p, dac_n
+                                               rhosa_cmswitch (top_p and top_n to vcm while trk_cm is high)
+ clk, rst_n --> rhosa_sar
+```
+
+| Block | Content |
+|---|---|
+| rhosa_bootswitch | One a side. A boost capacitor (cap_mim_m3_1, 14 x 14 um) drives eleven nfet_01v8 bit switches from one gate. The gate rises to VDD first and is boosted about 10 ns later, so no plate left at a reference by the previous code overstresses its switch. |
+| rhosa_cmswitch | LVT transmission gates from each top plate to vcm, both sides in one cell |
+| rhosa_cdac | One a side. 1024 units of cap_mim_m3_1 (2 x 2 um) in binary bits plus a dummy unit, each bit with a split-gate PMOS and NMOS driver to vrefp and vrefn |
+| rhosa_comparator | NMOS-input StrongARM with MIM integration capacitors and an SR latch |
+| rhosa_sar | Sequencer and SAR register on sky130_fd_sc_hd, placed and routed with the kit's OpenROAD flow |
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| inp, inn | in | 0.9 V common mode, 1.6 Vppd full scale | Differential input, driven through 100 ohm a side |
+| vrefp, vrefn | in | 1.3 V and 0.5 V | References; one LSB is 2 (vrefp - vrefn) / 1024 = 1.5625 mV |
+| vcm | in | 0.9 V | Top-plate common mode |
+| vdda, vssa | supply | 1.71 to 1.89 V | Analog supply |
+| vddd, vssd | supply | 1.71 to 1.89 V | Logic supply |
+| clk | in | CMOS | 16 MHz clock, both edges used |
+| rst_n | in | CMOS | Asynchronous reset, active low, released through two flops |
+| data[9:0] | out | CMOS | Offset-binary code, D = floor(Vind / LSB) + 512, clamped to 0 and 1023 |
+| valid | out | CMOS | High for one cycle when data changes, once every 16 cycles |
+
+The references, vcm and the inputs must never be higher than vdda + 0.3 V, during power-up too. A driver PMOS sourced from vrefp and the common-mode switch's PMOS sourced from vcm sit in n-wells on vdda, and a pin above vdda forward-biases them. The power-up run below shows the size of that current.
+
+## Timing
+
+A conversion takes sixteen cycles of the 62.5 ns clock. The input is tracked for four of them (250 ns) and sampled at the rising edge of c4.
+
+| Cycle | Rising edge | Falling edge |
+|---|---|---|
+| c0 | trk_cm and trk_in rise, dac_en falls, tracking starts; data and valid update | |
+| c1 to c3 | tracking | |
+| c4 | trk_cm falls, the top plates float: sampling instant | trk_in falls, the bottom plates float |
+| c5 | dac_en rises with the trial code 1000000000 | |
+| c6 to c15 | clk_cmp fires the comparator for bits 9 down to 0 | the logic takes cmp, keeps or clears the bit, sets the next trial |
+| c15 | | bit 0 is taken; trk_cm rises and every bottom plate is parked on vrefp until c0 |
+| reset | trk_cm high, trk_in and clk_cmp low, dac_en high, plates parked | the first cycle after release is c15 |
+
+The common-mode switch opens half a cycle before the input switches, so the sampled charge is fixed by a switch whose terminals sit at a constant voltage. cmp high (outp, top_p above top_n) means that the trial code is too high, and the bit is cleared.
+
+## Performance
+
+Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C with high passives; ff 1.89 V at -40 and 125 C with low passives), unless a corner is named.
+
+| Parameter | Condition | Figure | Where | Source | Run |
+|---|---|---|---|---|---|
+| Resolution | | 10 bit | | | |
+| Sample rate | 16 MHz clock | 1 MS/s | | | |
+| SNDR | 1.5 Vppd at 511/1024 of fs, 1024 points, 8 mismatch samples a corner | 59.87 dB | ff_hot, sample 8 (tt 60.34, ss_cold 60.71, ss_hot 60.16, ff_cold 60.54) | model | sign-off |
+| SFDR | as SNDR | 76.23 dB | ss_cold, sample 2 | model | sign-off |
+| THD | as SNDR | -73.69 dBc | ss_cold, sample 2 (at most -75.97 at the other corners) | model | sign-off |
+| SNDR, SFDR, THD | 1.5 Vppd at 63/128 of fs, 128 conversions, whole converter, logic through d_cosim | {FFT} | tt | extracted | make fft |
+| SNDR, SFDR, THD | as the line above | {FFT_MODEL} | tt, nominal devices, noise estimate on | model | make plots |
+| Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.4 dBc | ss_cold (tt -110.0) | extracted | sign-off |
+| Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0035 LSB | ff_cold | extracted | sign-off |
+| Code error, eight DC inputs | untrimmed, nominal devices | 0 LSB | every corner | extracted | sign-off |
+| Settling residue | as above | 0.0056 LSB | ff_cold | extracted | sign-off |
+| Model against transistors | the eight DC codes, nominal devices, model noise off | 0 LSB | every corner | model and extracted | sign-off |
+| DAC DNL | small-signal bit weights, 8 mismatch samples a corner | 0.123 LSB | ff_cold, sample 6 | schematic | sign-off |
+| DAC INL | as DNL | 0.076 LSB | ff_cold, sample 6 | schematic | sign-off |
+| Comparator decision time | 0.2 mV differential input, ten decisions a conversion | 3.65 ns | ss_cold | schematic | sign-off |
+| Device stress | any two terminals of a front-end switch device, the design review's cases | 1.963 V | ff_cold | extracted | sign-off |
+| Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
+| Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
+
+"Sign-off" is `signoff run signoff/rhosa.toml` on a clean clone of commit 8889bbf on 2026-12-25. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.84 bit at 1.5 Vppd.
+
+## Power and figure of merit
+
+The power bench converts a full-scale sine at 1 MS/s on the whole converter at tt, with the logic as the kit's cells at transistor level, and averages the currents over four conversions (sign-off run above, extracted front end).
+
+| Supply | Current (uA) | Power (uW) |
+|---|---|---|
+| vdda (comparator, bootswitches, DAC drivers, kit buffers) | 8.7 | 15.7 |
+| vddd (control logic) | 10.1 | 18.2 |
+| vrefp, delivered against vrefn | 16.0 | 12.8 |
+
+The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt ({FFT_ENOB} bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is {WALDEN_SUPPLY} fJ per conversion step on the supply power and {WALDEN_ALL} fJ with the reference. The logic draws more than the analog part because its clock runs at 16 MHz through flops that hold the whole code.
+
+## Comparator offset and noise
+
+The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic).
+
+| Corner | Mean (mV) | Sigma (mV) | Worst (mV) |
+|---|---|---|---|
+| tt | -0.99 | 5.77 | 10.1 |
+| ss_cold | -0.79 | 4.92 | 8.7 |
+| ss_hot | -1.05 | 6.17 | 10.8 |
+| ff_cold | -0.93 | 5.51 | 9.7 |
+| ff_hot | -1.18 | 6.84 | 11.9 |
+
+The offset is common to every code and moves the whole transfer curve, by 7.6 LSB at the worst sample (ff_hot, sample 7), against the project's limit of 15 mV. The input pair is 8 / 0.5 um for that sigma.
+
+The noise is an estimate from .noise (schematic), because ngspice has no periodic noise analysis and its devices are silent in transient. A free-running copy of the comparator gives the integration time T and the voltage of its integration nodes halfway through it. A second copy is held at that point with its clock high, so that the input pair carries its integration current, and the input-referred noise of the difference of the drain currents is integrated from 1 kHz to 1/(2T), the equivalent bandwidth of the integration window. It reads 0.206 mV rms at tt and 0.276 mV rms at ff_hot, the worst corner, against the project's limit of 0.5 mV. The model applies it from a seeded Gaussian generator at every decision, with the kT/C noise of the sampled plates beside it.
+
+## Area
+
+The two front-end blocks are drawn, and their areas are their bounding boxes in the built GDS. The logic's is the core area of the flow run. The DAC arrays, the comparator and the kit buffers are not drawn, and their areas are estimates from the kit's rules.
+
+| Block | Count | Area each (um2) | Basis |
+|---|---|---|---|
+| rhosa_bootswitch | 2 | 873.6 | drawn (layout/rhosa_bootswitch.tcl) |
+| rhosa_cmswitch | 1 | 229.9 | drawn, both sides in one cell (layout/rhosa_cmswitch.tcl) |
+| rhosa_cdac | 2 | about 11,000 | estimate: 1025 units of 2 x 2 um at a 2.84 um pitch (capm spacing 0.84 um) take 8,270 um2, and a third more is allowed for the 1.2 um gaps between the bits' bottom plates, the top-plate wiring and the eleven drivers |
+| rhosa_comparator | 1 | about 300 | estimate: two 8 x 8 um MIM capacitors with their spacing, and 28 small devices |
+| rhosa_sar | 1 | 5,473 | core area of the flow run at 31 % utilisation (`make flow`, 1,695 um2 of cells) |
+| kit buffers of rhosa_analog | | about 150 | estimate from the cells' footprints |
+
+The whole converter takes about 0.030 mm2 before the top-level wiring, two thirds of it in the capacitor arrays.
+
+## Departures from the classic design
+
+- **MIM unit capacitors.** The arrays use the kit's cap_mim_m3_1 rather than metal fringe capacitors. The kit gives the MIM capacitor's matching (0.47 %um) and its corner values, so the array's mismatch and its 7.7 to 11.5 pF range are known before layout, and the capacitor is linear. The smallest unit Magic's generator draws is 2 x 2 um, about 9 fF, which sets the array at 9.5 pF a side at tt. That is well above what kT/C needs, and it costs reference charge, but it keeps the MSB mismatch at about 0.07 LSB sigma.
+- **No dummy charge-cancellation switches.** The input is sampled on the bottom plates, and the top plates are released first by a switch whose terminals sit at vcm for every input. The charge it injects is the same for every sample and both sides, so it shows as a common offset and no distortion, and dummy switches would only add load and mismatch.
+- **The top-plate common-mode switch opens before the input switches.** trk_cm falls at the rising edge of c4 and trk_in half a cycle later, both from the logic's own registers, so the order holds at every corner without a delay chain.
+- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The largest voltage across any two terminals of a front-end device is 1.963 V on the stress bench at ff_cold, which runs the design review's cases, and 1.965 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit at the fast corners. The DAC drivers are not boosted, but one of them comes close. At the other corners, which the specification does not check, the convert bench reads up to 1.982 V at ss_cold (1.972 V at tt), and `make crossings` read 1.987 V at ff, 1.89 V and -40 C with high passives. Each time it is the N-side driver NMOS of bit 3, between its grounded gate and its plate, which is kicked above vrefp when the plates are parked at c15. That case is still open.
+
+## Power-up
+
+The pin rule was checked outside CI by `make powerup` (commit b125f57, tt process at 1.71 V, the whole converter on transistors with the logic through d_cosim). The references, vcm and the inputs were applied 0.5 us before vdda and vddd began a 10 us ramp from 0 to 1.71 V, then reset was released and codes 12 and 1011 were converted. A second run ramped every pin together with vdda.
+
+| Peak current (mA) | Pins before vdda | Pins with vdda |
+|---|---|---|
+| into vrefp, before the ramp | 47.3 | 0.007 |
+| into vcm, before the ramp | 0.18 | 0.001 |
+| into inn (1.29 V), before the ramp | 0.82 | 0.00005 |
+| into vrefp, during the two conversions | 1.39 | 1.39 |
+| codes after power-up | 12, 1011 | 12, 1011 |
+
+With vdda held at 0 V the drivers' PMOS source junctions conduct from vrefp into the n-well. The simulation holds vdda with an ideal source and has no well resistance, so 47 mA is an upper bound rather than a board figure. The converter recovers once vdda is up, but the current must not be allowed: keep the references, vcm and the inputs within vdda + 0.3 V.
+
+## Curves
+
+Drawn by `make plots` (scripts/datasheet_data.tcl writes the data, scripts/plots.py draws it) from the model bench at tt, a ramp through the model and the record of `make fft`.
+
+| Plot | What it shows |
+|---|---|
+| rhosa_model_spectrum.png | the model's spectrum at tt, mismatch sample 1, 1.5 Vppd at 511/1024 of fs, 1024 points: {PLOT_MODEL} |
+| rhosa_fft.png | the transistor FFT at tt beside the model with nominal parameters on the same input: {PLOT_FFT} |
+| rhosa_model_linearity.png | DNL and INL of the model at tt, mismatch sample 1, noise off, from a ramp of 32 points a code: {PLOT_LINEARITY} |
+| rhosa_bootswitch_layout.png, rhosa_cmswitch_layout.png | the two drawn blocks, from `make layout-png` |
