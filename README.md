@@ -53,7 +53,9 @@ The project's own rows, each judging one case of the design review or one block:
 | cmswitch_ron (rhosa_cmswitch configuration) | at most 1000 ohm | 741 ohm | ss_cold | extracted | 259 ohm | met |
 | bootswitch_vgs (rhosa_bootswitch configuration) | at least 0.85 VDD | 0.865 VDD | ff_hot | extracted | 0.015 VDD | met |
 
-The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. {VERDICTS}
+The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. In that run rhosa_bootswitch and rhosa_cmswitch gave SIGNOFF PASS, and rhosa gave SIGNOFF FAIL: all 25 rows passed, and two planted faults were not caught. One is no_park, which deletes the park from the logic. On this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it was already a listed miss. The other is comparator_small_pair, whose minimum-size comparator pair moves the offset and the pair current out of the ranges of the model's block benches at 37 of the 40 samples, so that the sndr row gives no value there instead of a fail. It has since been put on signoff/pending as a listed miss, with the three runs that finished (54.7, 54.5 and 56.3 dB against 56 dB), and CI has not been run again since. The design notes give the runs behind both.
+
+Beside each transistor run the convert bench prints the model's front-end THD at 63/128 of fs from the hold error fitted at that corner: -80.43 dBc at ss_cold against -80.42 dBc from the thd bench, and -92.46 dBc against -92.24 dBc at ss_hot. At tt, ff_cold and ff_hot both read below -97 dBc, where the solver's own error counts.
 
 ## Drawn blocks
 
@@ -74,7 +76,7 @@ The bootswitch's eleven bit switches share one poly gate bar, so the boosted gat
 | `make powerup` | vrefp, vrefn, vcm and the inputs applied before vdda ramps from 0 to 1.71 V over 10 us at tt, and again ramped with vdda (design review R4) | with vdda at 0 V the pins draw 47 mA from vrefp, 0.18 mA from vcm and 0.82 mA from inn; ramped with vdda, 7 uA at most; codes 12 and 1011 right after power-up in both (commit b125f57) |
 | `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
 | `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress reads at most 1.970 V on the stress bench, and 1.987 V on the convert bench at ff, 1.89 V, -40 C with high passives, which misses 1.98 V and stands on signoff/pending (design notes) |
-| `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | worst setup and hold slack and route violations |
+| `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | in the flow bench of the CI run above, setup slack 0.932 ns (slow corner), hold slack 0.149 ns (fast corner), no route violations, 3.3 min on two threads |
 | `make plots` | the model bench at tt, a ramp through the model, and the record of `make fft`, drawn into doc/ | the datasheet's curves |
 | `make layout-png` | the two layout pictures from the built GDS | committed in doc/ |
 
@@ -96,7 +98,7 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress), no_park (stress_logic_sequence), trial_shift (logic_bench) and comparator_small_pair (sndr) |
+| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress), no_park (stress_logic_sequence, a listed miss), trial_shift (logic_bench) and comparator_small_pair (sndr, a listed miss) |
 | signoff/rhosa_bootswitch.toml | analog | DRC, LVS and the boost ratio on the extracted bootswitch, and its planted layout fault |
 | signoff/rhosa_cmswitch.toml | analog | DRC, LVS and the on-resistance on the extracted cmswitch, and its planted layout fault |
 
@@ -116,13 +118,13 @@ Run times, one ngspice thread a run, in minutes, from the CI run above (commit 8
 | comparator_offset, cdac_weights | offset search and bit weights, 8 mismatch samples a corner, all 8 together | 1.4 | 1.2 | 1.2 | 1.3 | 1.2 |
 | logic | the RTL and the netlist around the model in Icarus | 0.4 | | | | |
 | flow | the OpenROAD flow on two threads (wall time) | 3.3 | | | | |
-| bootswitch, cmswitch | the drawn blocks alone, in their own configurations | {BLOCKS} | | | | |
-| fault inverted_trk | stress and track again with trk inverted | {FAULT_TRK} |
-| fault no_park | convert again without the park, at ff_cold and ff_hot | {FAULT_PARK} |
-| fault comparator_small_pair | the model bench with the small comparator pair, until the sndr row fails | {FAULT_PAIR} |
+| bootswitch, cmswitch | the drawn blocks alone, in their own configurations, with DRC, LVS and extraction | 16 s and 9 s in all | | | | |
+| fault inverted_trk | stress, then track, again with trk inverted | 7.5, 3.9 | 14.5, 1.6 | 13.1, 3.8 | 13.6, 4.3 | 14.4, 4.7 |
+| fault no_park | convert again without the park | | | | 40.8 | 18.8 |
+| fault comparator_small_pair | the model bench with the small comparator pair, 8 samples a corner, 26.3 min in all | 2.8 | 8.4 | 2.6 | 3.8 | 8.7 |
 | fault trial_shift | the logic bench with the trial bit shifted | 0.4 | | | | |
 
-{RUNTIME_TEXT}
+The rhosa configuration took 5571 s (52 min for the rows and 41 min for the faults) and the whole of CI 5625 s (94 min) on eight cores, with an empty HOME. The runs add up to about 578 CPU-minutes, 410 for the rows and 168 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it. At the speed of the run of commit 473982d the rows would take between 115 and 140 CPU-minutes. While the faults ran, the machine also ran `make fft` at the lowest priority on the cores that they left idle, and the faults' stress and convert runs took up to twice their time in the rows (no_park's convert at ff_cold 40.8 min against 21.8 min), so the faults' share is inflated. A fault runs its rows one run at a time, so the no_park and inverted_trk faults set the length of that phase.
 
 ## Layout of the repository
 
