@@ -28,7 +28,7 @@ proc read_core {path} {
     return $parameters
 }
 
-# Power of each bin in dB below the fundamental's, and the figures
+# Power of each bin relative to the fundamental's in dB, and the figures
 proc spectrum_lines {codes cycles title} {
     set figures [spectrum::analyse $codes $cycles]
     set power [spectrum::power_spectrum $codes]
@@ -59,14 +59,17 @@ lassign [spectrum_lines $codes 511 "model, tt, mismatch sample $sample, 1.5 Vppd
 write_lines [file join $folder model_spectrum.txt] $lines
 
 # LINEARITY
-# A ramp of 32 points a code through the model with its noise off; code
-# widths from the histogram, the end codes left out.
-set points 32
+# A ramp of 128 points a code through the model with its noise off; code
+# widths from the histogram, the end codes left out. The ramp runs 32 LSB
+# past each end, so the comparator's offset (up to 8 LSB) leaves no code
+# near the ends unreached.
+set points 128
+set overrange 32
 dict set parameters noise 0.0
 dict set parameters sampling_noise 0.0
 set levels {}
-for {set index 0} {$index < 1024 * $points} {incr index} {
-    lappend levels [format %.9g [expr {(($index + 0.5) / $points - 512) * $model::lsb}]]
+for {set index 0} {$index < (1024 + 2 * $overrange) * $points} {incr index} {
+    lappend levels [format %.9g [expr {(($index + 0.5) / $points - 512 - $overrange) * $model::lsb}]]
 }
 write_lines [file join $folder ramp.txt] $levels
 if {[catch {model::convert [file join $folder ramp] $parameters +dc=[file join $folder ramp.txt]} ramp]} {

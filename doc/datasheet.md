@@ -77,6 +77,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | DAC INL | as DNL | 0.076 LSB | ff_cold, sample 6 | schematic | sign-off |
 | Comparator decision time | 0.2 mV differential input, ten decisions a conversion | 3.65 ns | ss_cold | schematic | sign-off |
 | Device stress | any two terminals of a front-end switch device, the design review's cases | 1.963 V | ff_cold | extracted | sign-off |
+| Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.965 V | ff_cold (1.982 V at ss_cold, where the specification does not check it) | extracted | sign-off |
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
 | Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
 
@@ -92,7 +93,7 @@ The power bench converts a full-scale sine at 1 MS/s on the whole converter at t
 | vddd (control logic) | 10.1 | 18.2 |
 | vrefp, delivered against vrefn | 16.0 | 12.8 |
 
-The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt ({FFT_ENOB} bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is {WALDEN_SUPPLY} fJ per conversion step on the supply power and {WALDEN_ALL} fJ with the reference. The logic draws more than the analog part because its clock runs at 16 MHz through flops that hold the whole code.
+The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt ({FFT_ENOB} bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is {WALDEN_SUPPLY} fJ per conversion step on the supply power and {WALDEN_ALL} fJ with the reference. The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
 
 ## Comparator offset and noise
 
