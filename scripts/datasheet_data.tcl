@@ -103,7 +103,15 @@ set fft build/fft/codes.txt
 if {![file readable $fft]} {
     fail "no transistor record at $fft; run make fft first"
 }
-set codes [lmap value [model::read_numbers $fft] {expr {int($value)}}]
+set codes {}
+foreach line [split [model::read_file $fft] \n] {
+    if {[string trim $line] ne "" && ![string match #* $line]} {
+        lappend codes [expr {int($line)}]
+    }
+}
+if {[llength $codes] != 128} {
+    fail "$fft holds [llength $codes] codes, not 128"
+}
 lassign [spectrum_lines $codes 63 "transistors, tt, nominal devices, 1.5 Vppd at 63/128 of fs, 128 points"] lines circuit
 write_lines [file join $folder fft_spectrum.txt] $lines
 
