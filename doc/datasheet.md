@@ -66,8 +66,8 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | SNDR | 1.5 Vppd at 511/1024 of fs, 1024 points, 8 mismatch samples a corner | 59.87 dB | ff_hot, sample 8 (tt 60.34, ss_cold 60.71, ss_hot 60.16, ff_cold 60.54) | model | sign-off |
 | SFDR | as SNDR | 76.23 dB | ss_cold, sample 2 | model | sign-off |
 | THD | as SNDR | -73.69 dBc | ss_cold, sample 2 (at most -75.97 at the other corners) | model | sign-off |
-| SNDR, SFDR, THD | 1.5 Vppd at 63/128 of fs, 128 conversions, whole converter, logic through d_cosim | {FFT} | tt | extracted | make fft |
-| SNDR, SFDR, THD | as the line above | {FFT_MODEL} | tt, nominal devices, noise estimate on | model | make plots |
+| SNDR, SFDR, THD | 1.5 Vppd at 63/128 of fs, 128 conversions, whole converter, logic through d_cosim | 61.80 dB, 71.44 dB, -73.45 dBc | tt | extracted | make fft |
+| SNDR, SFDR, THD | as the line above | 61.32 dB, 71.79 dB, -70.98 dBc | tt, nominal devices, noise estimate on | model | make plots |
 | Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.4 dBc | ss_cold (tt -110.0) | extracted | sign-off |
 | Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0035 LSB | ff_cold | extracted | sign-off |
 | Code error, eight DC inputs | untrimmed, nominal devices | 0 LSB | every corner | extracted | sign-off |
@@ -81,7 +81,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
 | Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
 
-"Sign-off" is `signoff run signoff/rhosa.toml` on a clean clone of commit 8889bbf on 2026-12-25. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.84 bit at 1.5 Vppd.
+"Sign-off" is `signoff run signoff/rhosa.toml` on a clean clone of commit 8889bbf on 2026-12-25. "make fft" is the transistor FFT on the decks of that commit, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.84 bit at 1.5 Vppd.
 
 ## Power and figure of merit
 
@@ -93,7 +93,7 @@ The power bench converts a full-scale sine at 1 MS/s on the whole converter at t
 | vddd (control logic) | 10.1 | 18.2 |
 | vrefp, delivered against vrefn | 16.0 | 12.8 |
 
-The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt ({FFT_ENOB} bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is {WALDEN_SUPPLY} fJ per conversion step on the supply power and {WALDEN_ALL} fJ with the reference. The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
+The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt (9.97 bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is 33.6 fJ per conversion step on the supply power and 46.3 fJ with the reference. The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
 
 ## Comparator offset and noise
 
@@ -153,7 +153,7 @@ Drawn by `make plots` (scripts/datasheet_data.tcl writes the data, scripts/plots
 
 | Plot | What it shows |
 |---|---|
-| rhosa_model_spectrum.png | the model's spectrum at tt, mismatch sample 1, 1.5 Vppd at 511/1024 of fs, 1024 points: {PLOT_MODEL} |
-| rhosa_fft.png | the transistor FFT at tt beside the model with nominal parameters on the same input: {PLOT_FFT} |
-| rhosa_model_linearity.png | DNL and INL of the model at tt, mismatch sample 1, noise off, from a ramp of 32 points a code: {PLOT_LINEARITY} |
+| rhosa_model_spectrum.png | the model's spectrum at tt, mismatch sample 1, 1.5 Vppd at 511/1024 of fs, 1024 points: SNDR 60.36 dB, SFDR 78.56 dB, THD -78.33 dBc |
+| rhosa_fft.png | the transistor FFT at tt beside the model with nominal parameters on the same input: 61.80 dB SNDR on transistors against 61.32 dB in the model (61.95 dB with the model's noise off) |
+| rhosa_model_linearity.png | DNL and INL of the model at tt, mismatch sample 1, noise off, from a ramp of 32 points a code: worst DNL 0.047 LSB and INL 0.042 LSB, at the resolution of the ramp |
 | rhosa_bootswitch_layout.png, rhosa_cmswitch_layout.png | the two drawn blocks, from `make layout-png` |
