@@ -106,7 +106,7 @@ The convert bench now runs the transistor deck itself, through the sign-off head
 
 ## Planted fault that moves a model figure
 
-The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair. That choice was made on nominal runs. In the sign-off run of commit 8889bbf the faulted copy ran the sndr row on all 40 mismatch samples, and 37 of them stopped in the model bench's block benches: the minimum-size pair's offset lay outside the offset search's 40 mV bracket at 29 samples, and at 8 the noise bench's held pair carried 0.57 to 1.66 of its integration current, outside the bench's 0.8 to 1.25. A run without a value is an error, not a fail, so the fault is not caught and stands on the pending list as a listed miss. The three runs that finished read 54.7, 54.5 and 56.3 dB. The next step is a slip inside the benches' ranges, or offset and noise benches that still measure a pair this poor. A pair of a quarter of the area is estimated at about 0.4 mV of noise, which would not bring the SNDR under 56 dB. Note that a fault on the sndr row runs its 40 model runs one at a time, which is about 100 min on the machine of that run.
+The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair. That choice was made on nominal runs. In the sign-off run of commit 8889bbf the faulted copy ran the sndr row on all 40 mismatch samples, and 37 of them stopped in the model bench's block benches: the minimum-size pair's offset lay outside the offset search's 40 mV bracket at 29 samples, and at 8 the noise bench's held pair carried 0.57 to 1.66 of its integration current, outside the bench's 0.8 to 1.25. A run without a value is an error, not a fail, so the fault is not caught and stands on the pending list as a listed miss. The three runs that finished read 54.7, 54.5 and 56.3 dB. The next step is a slip inside the benches' ranges, or offset and noise benches that still measure a pair this poor. Note that a fault on the sndr row runs its 40 model runs one at a time, which is about 100 min on the machine of that run.
 
 ## Logic bench
 
