@@ -44,9 +44,9 @@ proc spectrum_lines {codes cycles title} {
 }
 
 # MODEL BENCH
-# One signoff sim of the model bench at tt gives every sample's parameters
-# and codes; sample 1 is plotted.
-if {[catch {exec signoff sim signoff/rhosa.toml model --corner tt >@ stdout 2>@ stderr} message]} {
+# Sample 1 of the model bench at tt is plotted. signoff draws two samples at
+# the least, and the first is the same draw as the sign-off's sample 1.
+if {[catch {exec signoff sim signoff/rhosa.toml model --corner tt --samples 2 >@ stdout 2>@ stderr} message]} {
     fail "the model bench failed: $message"
 }
 set run [glob -nocomplain build/signoff/rhosa.sim.model/spec/model/tt_sample_$sample]
