@@ -97,7 +97,7 @@ The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With th
 
 ## Comparator offset and noise
 
-The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic).
+The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic, sign-off run of commit 8889bbf). signoff gives the mean and sigma at tt; those of the other corners were computed from the same runs' offsets, which the model bench printed.
 
 | Corner | Mean (mV) | Sigma (mV) | Worst (mV) |
 |---|---|---|---|

@@ -124,3 +124,7 @@ In the first cut the flow left clk_cmp unconstrained (no output delay), and chec
 ## Run time on a slower machine
 
 On one machine the unchanged decks ran about four times slower than in the earlier sign-off runs (thd at tt 23.7 min against 6.1 min, track 2.2 min against 0.7 min). The power deck then passed its 20-minute time-out at tt, and the sign-off failed with no supply current. The configuration now triples every time-out (patience = 3), which changes no figure. The FFT runs of `make fft` passed their own 60 minutes while they shared the machine with the sign-off at low priority, and that configuration now multiplies its time-outs by four.
+
+**Linearity ramp short of the end codes.** The first datasheet run of the model's ramp covered exactly the 1024 code widths, and the comparator's offset at tt sample 1 (-7.9 mV, about 5 LSB) left codes near one end unreached. The histogram read a worst DNL of -1 LSB and an INL of 4.2 LSB that the DAC does not have. The ramp now runs 32 LSB past each end at 128 points a code, and reads 0.047 LSB and 0.042 LSB.
+
+**FFT record's title line.** scripts/fft.tcl writes a title line above the codes, and the datasheet script's reader stopped on it. The reader now skips comment lines and requires 128 codes.
