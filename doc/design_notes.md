@@ -129,4 +129,4 @@ On one machine the unchanged decks ran about four times slower than in the earli
 
 **FFT record's title line.** scripts/fft.tcl writes a title line above the codes, and the datasheet script's reader stopped on it. The reader now skips comment lines and requires 128 codes.
 
-**Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The common-mode switch closes more slowly at the slow corners, so the kick is larger there than at ff. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. It stands with that case on the pending list.
+**Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. It stands with that case on the pending list.
