@@ -53,7 +53,7 @@ The project's own rows, each judging one case of the design review or one block:
 | cmswitch_ron (rhosa_cmswitch configuration) | at most 1000 ohm | 741 ohm | ss_cold | extracted | 259 ohm | met |
 | bootswitch_vgs (rhosa_bootswitch configuration) | at least 0.85 VDD | 0.865 VDD | ff_hot | extracted | 0.015 VDD | met |
 
-The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. In that run rhosa_bootswitch and rhosa_cmswitch gave SIGNOFF PASS, and rhosa gave SIGNOFF FAIL: all 25 rows passed, and two planted faults were not caught. One is no_park, which deletes the park from the logic. On this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it was already a listed miss. The other is comparator_small_pair, whose minimum-size comparator pair moves the offset and the pair current out of the ranges of the model's block benches at 37 of the 40 samples, so that the sndr row gives no value there instead of a fail. It has since been put on signoff/pending as a listed miss, with the three runs that finished (54.7, 54.5 and 56.3 dB against 56 dB), and CI has not been run again since. The design notes give the runs behind both.
+The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. In that run rhosa_bootswitch and rhosa_cmswitch gave SIGNOFF PASS, and rhosa gave SIGNOFF FAIL: all 25 rows passed, and two planted faults were not caught. One is no_park, which deletes the park from the logic. On this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it was already a listed miss. The other is comparator_small_pair, whose minimum-size comparator pair moves the offset and the pair current out of the ranges of the model's block benches at 37 of the 40 samples, so that the sndr row gives no value there instead of a fail. It has since been put on signoff/pending as a listed miss, with the three runs that finished (54.7, 54.5 and 56.3 dB against 56 dB). In a second CI run, on a clean clone of commit 00d51c2 with that row, all 25 rows passed again in 3282 s, and its faults were still running when this table was written, so that run's verdict is not recorded here. The design notes give the runs behind both.
 
 Beside each transistor run the convert bench prints the model's front-end THD at 63/128 of fs from the hold error fitted at that corner: -80.43 dBc at ss_cold against -80.42 dBc from the thd bench, and -92.46 dBc against -92.24 dBc at ss_hot. At tt, ff_cold and ff_hot both read below -97 dBc, where the solver's own error counts.
 
