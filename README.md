@@ -98,7 +98,7 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress), no_park (stress_logic_sequence, a listed miss), trial_shift (logic_bench) and comparator_small_pair (sndr, a listed miss) |
+| signoff/rhosa.toml | models | every row of the specification, the project's own rows, and the planted faults inverted_trk (tracking and device_stress), no_park (stress_logic_sequence, a listed miss), trial_shift (logic_bench), comparator_small_pair (sndr, a listed miss) and cdac_extra_unit (sndr) |
 | signoff/rhosa_bootswitch.toml | analog | DRC, LVS and the boost ratio on the extracted bootswitch, and its planted layout fault |
 | signoff/rhosa_cmswitch.toml | analog | DRC, LVS and the on-resistance on the extracted cmswitch, and its planted layout fault |
 
