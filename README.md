@@ -13,7 +13,7 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in the CI run of a clean clone of commit 8889bbf on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations at the same corner and mismatch sample.
+Every figure below comes from `signoff run` on each configuration in the CI run of a clean clone of commit f0a3c26 on 2026-12-25, on eight cores. In the whole-converter configuration rhosa_bootswitch and rhosa_cmswitch are their extracted layouts (Magic, capacitance only), and rhosa_cdac, rhosa_comparator and the kit cells are their SPICE netlists. signoff's own table labels every row of that configuration "on the schematic" because some cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations at the same corner and mismatch sample.
 
 | Row | Limit | Figure | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from `signoff run` on each configuration in the CI run 
 | reference_current | none | 16.0 uA | tt | extracted switches, rest netlists | | measured |
 | sndr | at least 56 dB | 59.87 dB | ff_hot, sample 8 of 8; 40 runs from 59.87 to 61.02 dB | model | 3.87 dB | met |
 | sndr_stretch | at least 58 dB | 59.87 dB | as sndr | model | 1.87 dB | met (stretch, printed) |
-| sfdr_stretch | at least 70 dB | 76.23 dB | ss_cold, sample 2 of 8; 40 runs from 76.23 to 80.29 dB | model | 6.23 dB | met (stretch, printed) |
+| sfdr_stretch | at least 70 dB | 76.46 dB | ss_cold, sample 2 of 8; 40 runs from 76.46 to 80.20 dB | model | 6.46 dB | met (stretch, printed) |
 | model_agreement | at most 1 LSB | 0 LSB | every corner, the eight codes of dc_codes | model beside extracted switches, rest netlists | 1 LSB | met |
 | logic_bench | 0 | 0 failures | RTL and synthesised netlist around the model in Icarus | model and logic | 0 | met |
 | logic_reset | 0 | 0 unknown outputs | as logic_bench | logic | 0 | met |
@@ -53,9 +53,9 @@ The project's own rows, each judging one case of the design review or one block:
 | cmswitch_ron (rhosa_cmswitch configuration) | at most 1000 ohm | 741 ohm | ss_cold | extracted | 259 ohm | met |
 | bootswitch_vgs (rhosa_bootswitch configuration) | at least 0.85 VDD | 0.865 VDD | ff_hot | extracted | 0.015 VDD | met |
 
-The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. In that run rhosa_bootswitch and rhosa_cmswitch gave SIGNOFF PASS, and rhosa gave SIGNOFF FAIL: all 25 rows passed, and two planted faults were not caught. One is no_park, which deletes the park from the logic. On this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault), so it was already a listed miss. The other is comparator_small_pair, whose minimum-size comparator pair moves the offset and the pair current out of the ranges of the model's block benches at 37 of the 40 samples, so that the sndr row gives no value there instead of a fail. It has since been put on signoff/pending as a listed miss, with the three runs that finished (54.7, 54.5 and 56.3 dB against 56 dB). In a second CI run, on a clean clone of commit 00d51c2 with that row, all 25 rows passed again in 3282 s, and its faults were still running when this table was written, so that run's verdict is not recorded here. The design notes give the runs behind both.
+The limits of the comparator offset and of the DAC's DNL and INL are the project's own, and the reasons for them stand beside the rows in signoff/rhosa.toml. In that run rhosa_bootswitch and rhosa_cmswitch gave SIGNOFF PASS, and rhosa gave SIGNOFF OPEN: all 25 rows passed, four of the six planted faults were caught, and the two that were not stand on signoff/pending as listed misses. One is no_park, which deletes the park from the logic. On this bootswitch the stress reads the same with or without it (1.965 V at ff_cold and 1.942 V at ff_hot with the fault). The other is comparator_small_pair, whose minimum-size comparator pair moves the offset and the pair current out of the ranges of the model's block benches at 37 of the 40 samples, so that the sndr row gives no value there instead of a fail (the three runs that finished read 54.7, 54.5 and 56.3 dB against 56 dB, in this run as in that of commit 8889bbf). cdac_extra_unit, which draws every bit of the DAC with one unit too many, was caught by the sndr row. The design notes give the runs behind all three.
 
-Beside each transistor run the convert bench prints the model's front-end THD at 63/128 of fs from the hold error fitted at that corner: -80.43 dBc at ss_cold against -80.42 dBc from the thd bench, and -92.46 dBc against -92.24 dBc at ss_hot. At tt, ff_cold and ff_hot both read below -97 dBc, where the solver's own error counts.
+Beside each transistor run the convert bench prints the model's front-end THD at 63/128 of fs from the hold error fitted at that corner: -80.89 dBc at ss_cold against -80.42 dBc from the thd bench, and -91.85 dBc against -92.24 dBc at ss_hot. At tt, ff_cold and ff_hot both read below -99 dBc, where the solver's own error counts.
 
 ## Drawn blocks
 
@@ -76,7 +76,7 @@ The bootswitch's eleven bit switches share one poly gate bar, so the boosted gat
 | `make powerup` | vrefp, vrefn, vcm and the inputs applied before vdda ramps from 0 to 1.71 V over 10 us at tt, and again ramped with vdda (design review R4) | with vdda at 0 V the pins draw 47 mA from vrefp, 0.18 mA from vcm and 0.82 mA from inn; ramped with vdda, 7 uA at most; codes 12 and 1011 right after power-up in both (commit b125f57) |
 | `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
 | `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | tracking and the eight codes hold at every crossing; device stress reads at most 1.970 V on the stress bench, and 1.987 V on the convert bench at ff, 1.89 V, -40 C with high passives, which misses 1.98 V and stands on signoff/pending (design notes) |
-| `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | in the flow bench of the CI run above, setup slack 0.932 ns (slow corner), hold slack 0.149 ns (fast corner), no route violations, 3.3 min on two threads |
+| `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | in the flow bench of the CI run above, setup slack 0.932 ns (slow corner), hold slack 0.149 ns (fast corner), no route violations, 2.8 min on two threads |
 | `make plots` | the model bench at tt, a ramp through the model, and the record of `make fft`, drawn into doc/ | the datasheet's three curves, drawn on 2026-12-25 from the second FFT record, in 6.5 min while the script still ran all eight model samples at tt; it now runs two |
 | `make layout-png` | the two layout pictures from the built GDS | committed in doc/ |
 
@@ -104,27 +104,27 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times, one ngspice thread a run, in minutes, from the CI run above (commit 8889bbf). With at most eight runs at once on eight cores, each is close to its CPU time. The machine of that run was slow: the same thd, power, stress and track decks ran 2.9 to 3.6 times faster in the sign-off run of commit 473982d (thd at tt 6.1 against 21.7 min, power 7.9 against 23.3, stress 2.2 against 7.2, track 0.7 against 2.0).
+Run times, one ngspice thread a run, in minutes, from the CI run above (commit f0a3c26), with up to eight runs at once on eight cores. Each is the wall time of its run, which is longer than the same run alone. The model bench's front-end deck of 12 conversions at tt took 57 s alone, 61 to 62 s each with two copies at once, 71 to 73 s with four and 86 to 108 s with eight. Its deck of 10 conversions took 50 s alone at tt sample 1, and 103 to 120 s at the tt samples of the CI run, beside the thd and convert decks. The earlier sign-off run of commit 473982d read thd at tt in 6.1 min against 20.8 min here.
 
 | Bench | What it runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 21.7 | 21.8 | 19.8 | 26.9 | 22.4 |
-| convert | whole converter with the logic through d_cosim, eight codes, device stress, then the model's block runs and the model on the same codes | 21.3 | 22.8 | 19.9 | 21.8 | 19.0 |
-| power | whole converter with the logic as kit cells at transistor level | 23.3 | | | | |
-| stress | front end through the cases of the design review, reltol 1e-4 | 7.2 | 8.5 | 7.1 | 8.8 | 7.2 |
-| track | front end, four full-scale steps | 2.0 | 2.0 | 1.9 | 2.5 | 2.0 |
-| model, each of 8 mismatch samples | DAC weights, comparator offset and noise, the 12-conversion front-end fit, then 1024 points of the model | 2.4 | 2.6 | 2.4 | 3.3 | 2.6 |
-| comparator, comparator_noise | rhosa_comparator alone | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| comparator_offset, cdac_weights | offset search and bit weights, 8 mismatch samples a corner, all 8 together | 1.4 | 1.2 | 1.2 | 1.3 | 1.2 |
+| thd | front end, 128 held samples, spectrum post script | 20.8 | 24.3 | 20.6 | 27.8 | 21.9 |
+| convert | whole converter with the logic through d_cosim, eight codes, device stress, then the model's block runs and the model on the same codes | 23.3 | 22.3 | 18.7 | 20.8 | 19.0 |
+| power | whole converter with the logic as kit cells at transistor level | 23.9 | | | | |
+| stress | front end through the cases of the design review, reltol 1e-4 | 7.9 | 9.8 | 7.3 | 8.8 | 6.6 |
+| track | front end, four full-scale steps | 2.2 | 2.4 | 1.9 | 3.4 | 2.0 |
+| model, 8 mismatch samples a corner | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model | 1.6 to 3.0 each, 86.7 for the 40 | | | | |
+| comparator, comparator_noise, comparator_offset, cdac_weights | the comparator alone, the offset search and the bit weights, 8 mismatch samples a corner | 0.2 at most each | | | | |
 | logic | the RTL and the netlist around the model in Icarus | 0.4 | | | | |
-| flow | the OpenROAD flow on two threads (wall time) | 3.3 | | | | |
-| bootswitch, cmswitch | the drawn blocks alone, in their own configurations, with DRC, LVS and extraction | 16 s and 9 s in all | | | | |
-| fault inverted_trk | stress, then track, again with trk inverted | 7.5, 3.9 | 14.5, 1.6 | 13.1, 3.8 | 13.6, 4.3 | 14.4, 4.7 |
-| fault no_park | convert again without the park | | | | 40.8 | 18.8 |
-| fault comparator_small_pair | the model bench with the small comparator pair, 8 samples a corner, 26.3 min in all | 2.8 | 8.4 | 2.6 | 3.8 | 8.7 |
-| fault trial_shift | the logic bench with the trial bit shifted | 0.4 | | | | |
+| flow | the OpenROAD flow on two threads (wall time) | 2.8 | | | | |
+| bootswitch, cmswitch | the drawn blocks alone, in their own configurations, with DRC, LVS and extraction | 15 s and 7 s in all | | | | |
+| fault inverted_trk | stress, then track, again with trk inverted | 5.1, 3.0 | 11.2, 1.4 | 11.1, 2.9 | 10.6, 3.0 | 10.7, 3.3 |
+| fault no_park | convert again without the park | | | | 16.7 | 31.4 |
+| fault comparator_small_pair | the model bench with the small comparator pair, 37 of 40 runs stopping in the block benches | 2.7 | 5.5 | 2.8 | 3.7 | 8.5 |
+| fault cdac_extra_unit | the model bench with one unit too many in every bit, 40 runs | 25.2 | 28.3 | 21.1 | 26.2 | 20.9 |
+| fault trial_shift | the logic bench with the trial bit shifted | 0.5 | | | | |
 
-The rhosa configuration took 5571 s (52 min for the rows and 41 min for the faults) and the whole of CI 5625 s (94 min) on eight cores, with an empty HOME. The runs add up to about 578 CPU-minutes, 410 for the rows and 168 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it. At the speed of the run of commit 473982d the rows would take between 115 and 140 CPU-minutes. While the faults ran, the machine also ran `make fft` at the lowest priority on the cores that they left idle, and the faults' stress and convert runs took up to twice their time in the rows (no_park's convert at ff_cold 40.8 min against 21.8 min), so the faults' share is inflated. A fault runs its rows one run at a time, so the no_park and inverted_trk faults set the length of that phase.
+The rhosa configuration took 6696 s (50 min for the rows and 62 min for the faults) and the whole of CI 6739 s (112 min) on eight cores, with an empty HOME. The runs add up to 650 minutes, 393 for the rows (199 in decks, 194 in the convert, model, logic, flow and reset commands) and 256 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it, and stands on signoff/pending as run_time. By the front-end deck's figures above, the same runs alone would take about half as long, an estimate of 270 to 320 CPU-minutes, still over the budget. A fault reruns its row alone, and cdac_extra_unit runs the sndr row's 40 model runs two at a time, so it sets the length of the fault phase (61 min). The comparison of the twelve and ten conversion fits is in the design notes.
 
 ## Layout of the repository
 

@@ -95,8 +95,9 @@ The model (model/rhosa_core.sv) is the analog core's charge equation around the 
 | Comparator noise | benches/comparator_noise.sp | input-referred rms from .noise, an estimate, applied each decision from the seeded generator |
 | Hold error | benches/model_frontend.sp | polynomial in the input x and its slope s: 1, x, s, x^2, xs, x^3, x^2 s |
 
-- **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 12 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.006 LSB.
-- **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`), against -80.4 dBc from the thd bench at ss_cold with both front-end blocks extracted. At tt it gave -99.0 dBc, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
+- **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 10 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.007 LSB in the convert bench's nominal runs, and 0.003 to 0.022 LSB over the 40 mismatch runs of the sign-off, with 12 conversions (commit 00d51c2) and with 10 (commit f0a3c26) alike.
+- **Ten conversions, not twelve.** The front-end deck is 80 % of a model run (62 s of 78 s alone, nominal ss_cold), and each conversion adds the same share, so it was cut from 12 to 10 conversions, which the fit's nine-point minimum still clears. Fitted to the first 10 of the 12 held samples of the sign-off run of commit 00d51c2, the front-end THD at the eight ss_cold samples moved by 0.2 to 0.6 dB and the residual stayed at 0.006 to 0.007 LSB, and the two samples left out were met to within 0.005 to 0.012 LSB. With nine the THD moved by up to 1.5 dB. The nominal ss_cold run with ten conversions reads -80.89 dBc (below).
+- **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`) with 12 conversions, and -80.89 dBc with 10 (commit f0a3c26), against -80.42 dBc from the thd bench at ss_cold with both front-end blocks extracted (sign-off run of commit 8889bbf). At tt it gave -99.0 dBc with 12 conversions and -100.0 dBc with 10, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
 - **No settling term.** The convert bench measures the DAC residue at every comparator edge on the transistors, and it stays under 0.006 LSB at every corner, so the model settles the plates at once.
 - **Icarus traps.** Strings read by `$fscanf` could not be compared (a vvp error at run time), so parameter names are read into a packed vector. `$isunknown` on a concatenation reported unknown for known bits, so the model tests `(^bits) === 1'bx`. A reset initialised to 0 at its declaration gives no falling edge, and the logic's flops stayed unknown; the harness sets it in an initial block.
 
@@ -106,7 +107,9 @@ The convert bench now runs the transistor deck itself, through the sign-off head
 
 ## Planted fault that moves a model figure
 
-The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair. That choice was made on nominal runs. In the sign-off run of commit 8889bbf the faulted copy ran the sndr row on all 40 mismatch samples, and 37 of them stopped in the model bench's block benches: the minimum-size pair's offset lay outside the offset search's 40 mV bracket at 29 samples, and at 8 the noise bench's held pair carried 0.57 to 1.66 of its integration current, outside the bench's 0.8 to 1.25. A run without a value is an error, not a fail, so the fault is not caught and stands on the pending list as a listed miss. The three runs that finished read 54.7, 54.5 and 56.3 dB. The next step is a slip inside the benches' ranges, or offset and noise benches that still measure a pair this poor. Note that a fault on the sndr row runs its 40 model runs one at a time, which is about 100 min on the machine of that run.
+The integration capacitors of the comparator drawn a tenth of their area raised the comparator noise bench from 0.28 to 0.50 mV at ff_hot, which leaves the model's SNDR near 58 dB, so that slip would not fail the sndr row. Leaving them out gave 0.64 mV. The input pair drawn at the kit minimum (w = 0.42, l = 0.15) gave 0.86 mV at tt and 0.92 mV at ff_hot, and the model's SNDR at tt fell from 60.4 to 54.9 dB, so that slip is the planted fault comparator_small_pair. That choice was made on nominal runs. In the sign-off run of commit 8889bbf the faulted copy ran the sndr row on all 40 mismatch samples, and 37 of them stopped in the model bench's block benches: the minimum-size pair's offset lay outside the offset search's 40 mV bracket at 29 samples, and at 8 the noise bench's held pair carried 0.57 to 1.66 of its integration current, outside the bench's 0.8 to 1.25. A run without a value is an error, not a fail, so the fault is not caught and stands on the pending list as a listed miss. The three runs that finished read 54.7, 54.5 and 56.3 dB. The next step is a slip inside the benches' ranges, or offset and noise benches that still measure a pair this poor. Note that a fault on the sndr row reruns its 40 model runs on its own, one or two at a time, which took about an hour on the machine of these runs.
+
+The slip that now stands for this fault is in the DAC generator. Its array loop runs one unit too far (`<=` for `<`), so every bit and the dummy get one unit more than their weight, 1035 units in place of 1024. The DAC bench reads the weights as drawn (1.97, 2.96, 4.95, 8.88 and so on at tt sample 1), no block bench leaves its range, and the code error follows the number of bits set. A patched copy run with `signoff sim signoff/rhosa.toml model --corner tt` read 49.9 to 50.1 dB on all eight samples, with a 1.1 LSB rms error against a fitted sine (4.1 LSB at the worst code). It is the planted fault cdac_extra_unit. In the sign-off run of commit f0a3c26 the faulted copy gave a value at all 40 samples, 49.5 to 50.2 dB, and the sndr row failed, so the fault was caught. It ran for 61 min, two model runs at a time, the longest fault of that run.
 
 ## Logic bench
 
@@ -124,6 +127,8 @@ In the first cut the flow left clk_cmp unconstrained (no output delay), and chec
 ## Run time on a slower machine
 
 On one machine the unchanged decks ran about four times slower than in the earlier sign-off runs (thd at tt 23.7 min against 6.1 min, track 2.2 min against 0.7 min). The power deck then passed its 20-minute time-out at tt, and the sign-off failed with no supply current. The configuration now triples every time-out (patience = 3), which changes no figure. The FFT runs of `make fft` passed their own 60 minutes while they shared the machine with the sign-off at low priority, and that configuration now multiplies its time-outs by four.
+
+The machine was not slower so much as shared. The model bench's front-end deck of 12 conversions at tt took 57 s alone, 61 to 62 s each with two copies at once, 71 to 73 s with four and 86 to 108 s with eight. The deck of 10 conversions at tt sample 1 took 50 s alone, and 103 to 120 s at the eight tt samples inside the sign-off of commit f0a3c26, where the thd and convert decks ran beside it. A run's wall time in the sign-off is therefore about twice its time alone, and the run-time sums in the README are wall times. To shorten the model bench, the front-end fit was cut from 12 to 10 conversions (above), which took the 40 model runs of the sign-off from 106 min (commit 8889bbf) to 87 min (commit f0a3c26), both as wall time. The hold of the thd bench was left at twelve cycles, because the held sample must last until the last decision at c15.
 
 **Linearity ramp short of the end codes.** The first datasheet run of the model's ramp covered exactly the 1024 code widths, and the comparator's offset at tt sample 1 (-7.9 mV, about 5 LSB) left codes near one end unreached. The histogram read a worst DNL of -1 LSB and an INL of 4.2 LSB that the DAC does not have. The ramp now runs 32 LSB past each end at 128 points a code, and reads 0.047 LSB and 0.042 LSB.
 
