@@ -104,7 +104,7 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times, one ngspice thread a run, in minutes, from the CI run above (commit f0a3c26), with up to eight runs at once on eight cores. Each is the wall time of its run, which is longer than the same run alone. The model bench's front-end deck of 12 conversions at tt took 57 s alone, 61 to 62 s each with two copies at once, 71 to 73 s with four and 86 to 108 s with eight. Its deck of 10 conversions took 50 s alone at tt sample 1, and 103 to 120 s at the tt samples of the CI run, beside the thd and convert decks. The earlier sign-off run of commit 473982d read thd at tt in 6.1 min against 20.8 min here.
+Run times, one ngspice thread a run, in minutes, from the CI run above (commit f0a3c26), with up to eight runs at once on eight cores. Each is the wall time of its run, which is longer than the same run alone. The model bench's front-end deck of 12 conversions at tt took 57 s alone, 61 to 62 s each with two copies at once, 71 to 73 s with four and 86 to 108 s with eight. Its deck of 10 conversions took 50 s alone at tt sample 1, and 103 to 120 s at the tt samples of the CI run, beside the thd and convert decks. The thd bench at tt took 13.3 min alone (`signoff sim signoff/rhosa.toml thd --corner tt`, commit af9e9b5) against 20.8 min in the CI run, and 6.1 min in the earlier sign-off run of commit 473982d.
 
 | Bench | What it runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Run times, one ngspice thread a run, in minutes, from the CI run above (commit f
 | fault cdac_extra_unit | the model bench with one unit too many in every bit, 40 runs | 25.2 | 28.3 | 21.1 | 26.2 | 20.9 |
 | fault trial_shift | the logic bench with the trial bit shifted | 0.5 | | | | |
 
-The rhosa configuration took 6696 s (50 min for the rows and 62 min for the faults) and the whole of CI 6739 s (112 min) on eight cores, with an empty HOME. The runs add up to 650 minutes, 393 for the rows (199 in decks, 194 in the convert, model, logic, flow and reset commands) and 256 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it, and stands on signoff/pending as run_time. By the front-end deck's figures above, the same runs alone would take about half as long, an estimate of 270 to 320 CPU-minutes, still over the budget. A fault reruns its row alone, and cdac_extra_unit runs the sndr row's 40 model runs two at a time, so it sets the length of the fault phase (61 min). The comparison of the twelve and ten conversion fits is in the design notes.
+The rhosa configuration took 6696 s (50 min for the rows and 62 min for the faults) and the whole of CI 6739 s (112 min) on eight cores, with an empty HOME. The runs add up to 650 minutes, 393 for the rows (199 in decks, 194 in the convert, model, logic, flow and reset commands) and 256 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it, and stands on signoff/pending as run_time. By the figures above, a run alone takes 1.6 (thd) to 2.4 (front-end deck) times less, so the same runs alone would take an estimated 270 to 410 CPU-minutes, still over the budget. A fault reruns its row alone, and cdac_extra_unit runs the sndr row's 40 model runs two at a time, so it sets the length of the fault phase (61 min). The comparison of the twelve and ten conversion fits is in the design notes.
 
 ## Layout of the repository
 
