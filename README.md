@@ -113,15 +113,17 @@ Run times, one ngspice thread a run, in minutes, from the CI run above (commit f
 | power | whole converter with the logic as kit cells at transistor level | 23.9 | | | | |
 | stress | front end through the cases of the design review, reltol 1e-4 | 7.9 | 9.8 | 7.3 | 8.8 | 6.6 |
 | track | front end, four full-scale steps | 2.2 | 2.4 | 1.9 | 3.4 | 2.0 |
-| model, 8 mismatch samples a corner | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model | 1.6 to 3.0 each, 86.7 for the 40 | | | | |
-| comparator, comparator_noise, comparator_offset, cdac_weights | the comparator alone, the offset search and the bit weights, 8 mismatch samples a corner | 0.2 at most each | | | | |
+| model, the 8 mismatch samples of a corner in all | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model; 1.6 to 3.0 min a run | 16.9 | 17.3 | 15.3 | 20.5 | 16.7 |
+| comparator, comparator_noise | rhosa_comparator alone | 0.2, 0.1 | 0.2, 0.1 | 0.1, 0.1 | 0.2, 0.1 | 0.1, 0.1 |
+| comparator_offset, cdac_weights | offset search and bit weights, the 8 mismatch samples of a corner in all | 1.0, 0.2 | 1.1, 0.2 | 1.3, 0.2 | 1.1, 0.3 | 1.2, 0.2 |
 | logic | the RTL and the netlist around the model in Icarus | 0.4 | | | | |
+| reset | the reset testbench on the synthesised netlist in Icarus | 1 s | | | | |
 | flow | the OpenROAD flow on two threads (wall time) | 2.8 | | | | |
 | bootswitch, cmswitch | the drawn blocks alone, in their own configurations, with DRC, LVS and extraction | 15 s and 7 s in all | | | | |
 | fault inverted_trk | stress, then track, again with trk inverted | 5.1, 3.0 | 11.2, 1.4 | 11.1, 2.9 | 10.6, 3.0 | 10.7, 3.3 |
 | fault no_park | convert again without the park | | | | 16.7 | 31.4 |
-| fault comparator_small_pair | the model bench with the small comparator pair, 37 of 40 runs stopping in the block benches | 2.7 | 5.5 | 2.8 | 3.7 | 8.5 |
-| fault cdac_extra_unit | the model bench with one unit too many in every bit, 40 runs | 25.2 | 28.3 | 21.1 | 26.2 | 20.9 |
+| fault comparator_small_pair | the model bench with the small comparator pair, the 8 samples of a corner in all, 37 of 40 runs stopping in the block benches | 2.7 | 5.5 | 2.8 | 3.7 | 8.5 |
+| fault cdac_extra_unit | the model bench with one unit too many in every bit, the 8 samples of a corner in all | 25.2 | 28.3 | 21.1 | 26.2 | 20.9 |
 | fault trial_shift | the logic bench with the trial bit shifted | 0.5 | | | | |
 
 The rhosa configuration took 6696 s (50 min for the rows and 62 min for the faults) and the whole of CI 6739 s (112 min) on eight cores, with an empty HOME. The runs add up to 650 minutes, 393 for the rows (199 in decks, 194 in the convert, model, logic, flow and reset commands) and 256 for the faults, so the run misses both the 200 CPU-minutes and the 40 minutes set for it, and stands on signoff/pending as run_time. By the figures above, a run alone takes 1.6 (thd) to 2.4 (front-end deck) times less, so the same runs alone would take an estimated 270 to 410 CPU-minutes, still over the budget. A fault reruns its row alone, and cdac_extra_unit runs the sndr row's 40 model runs two at a time, so it sets the length of the fault phase (61 min). The comparison of the twelve and ten conversion fits is in the design notes.

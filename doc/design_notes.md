@@ -128,7 +128,7 @@ In the first cut the flow left clk_cmp unconstrained (no output delay), and chec
 
 On one machine the unchanged decks ran about four times slower than in the earlier sign-off runs (thd at tt 23.7 min against 6.1 min, track 2.2 min against 0.7 min). The power deck then passed its 20-minute time-out at tt, and the sign-off failed with no supply current. The configuration now triples every time-out (patience = 3), which changes no figure. The FFT runs of `make fft` passed their own 60 minutes while they shared the machine with the sign-off at low priority, and that configuration now multiplies its time-outs by four.
 
-The machine was not slower so much as shared. The model bench's front-end deck of 12 conversions at tt took 57 s alone, 61 to 62 s each with two copies at once, 71 to 73 s with four and 86 to 108 s with eight. The deck of 10 conversions at tt sample 1 took 50 s alone, and 103 to 120 s at the eight tt samples inside the sign-off of commit f0a3c26, where the thd and convert decks ran beside it. The thd bench at tt took 13.3 min alone against 20.8 min in that sign-off. A run's wall time in the sign-off is therefore 1.6 to 2.4 times its time alone, and the run-time sums in the README are wall times. To shorten the model bench, the front-end fit was cut from 12 to 10 conversions (above), which took the 40 model runs of the sign-off from 106 min (commit 8889bbf) to 87 min (commit f0a3c26), both as wall time. The hold of the thd bench was left at twelve cycles, because the held sample must last until the last decision at c15.
+The machine was not slower so much as shared. Copies of the model bench's front-end deck run side by side slowed each other from two at once, and inside the sign-off of commit f0a3c26 a run took 1.6 (thd) to 2.4 (front-end deck) times its time alone. The measurements are in the README, whose run-time sums are wall times. To shorten the model bench, the front-end fit was cut from 12 to 10 conversions (above), which took the 40 model runs of the sign-off from 106 min (commit 8889bbf) to 87 min (commit f0a3c26), both as wall time. The hold of the thd bench was left at twelve cycles, because the held sample must last until the last decision at c15.
 
 **Linearity ramp short of the end codes.** The first datasheet run of the model's ramp covered exactly the 1024 code widths, and the comparator's offset at tt sample 1 (-7.9 mV, about 5 LSB) left codes near one end unreached. The histogram read a worst DNL of -1 LSB and an INL of 4.2 LSB that the DAC does not have. The ramp now runs 32 LSB past each end at 128 points a code, and reads 0.047 LSB and 0.042 LSB.
 
