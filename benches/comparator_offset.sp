@@ -39,10 +39,11 @@ xnextn outn 0 0 vdig vdig nextn sky130_fd_sc_hd__buf_1
 save v(clk) v(outp) v(outn) v(vdd)
 
 * SEARCH
-* The bracket is +/-40 mV, and both ends must decide the right way before
-* the search starts. Eleven halvings leave an interval of 39 uV, and the
-* offset is its centre. The run alters sources only, so the sample's
-* mismatch stays the same for every trial.
+* The bracket is +/-40 mV. Eleven halvings leave an interval of 39 uV, and
+* the offset is its centre. The run alters sources only, so the sample's
+* mismatch stays the same for every trial. An end of the bracket is tried
+* after the halvings, and only if the interval still reaches it, because a
+* search that has moved both ends has already seen a decision either way.
 let range = 0.04
 let low = -range
 let high = range
@@ -52,48 +53,48 @@ let wrong_end = 0
 let steps = 11
 let last = steps + 2
 while trials lt last
-  if trials eq 0
-    let trial = high
+  let needed = 1
+  if trials lt steps
+    let trial = (low + high) / 2
   else
-    if trials eq 1
-      let trial = low
+    if trials eq steps
+      let trial = -range
+      let needed = low eq -range
     else
-      let trial = (low + high) / 2
+      let trial = range
+      let needed = high eq range
     end
   end
-  let half_p = trial / 2
-  let half_n = -trial / 2
-  alter vtrialp dc = $&half_p
-  alter vtrialn dc = $&half_n
-  tran 0.02n 104n 0 0.1n
 
-  let read_at = 103.5n
-  meas tran p_end find v(outp) at=$&read_at
-  meas tran n_end find v(outn) at=$&read_at
-  let supply = v(vdd)[0]
-  if abs(p_end - n_end) lt 0.8 * supply
-    let unresolved = unresolved + 1
-  end
-  let decision = p_end gt n_end
+  if needed
+    let half_p = trial / 2
+    let half_n = -trial / 2
+    alter vtrialp dc = $&half_p
+    alter vtrialn dc = $&half_n
+    tran 0.02n 104n 0 0.1n
 
-  if trials eq 0
-    if decision eq 0
-      let wrong_end = wrong_end + 1
+    let read_at = 103.5n
+    meas tran p_end find v(outp) at=$&read_at
+    meas tran n_end find v(outn) at=$&read_at
+    let supply = v(vdd)[0]
+    if abs(p_end - n_end) lt 0.8 * supply
+      let unresolved = unresolved + 1
     end
-  else
-    if trials eq 1
-      if decision eq 1
-        let wrong_end = wrong_end + 1
-      end
-    else
+    let decision = p_end gt n_end
+
+    if trials lt steps
       if decision eq 1
         let high = trial
       else
         let low = trial
       end
+    else
+      if decision ne (trial gt 0)
+        let wrong_end = wrong_end + 1
+      end
     end
+    destroy all
   end
-  destroy all
   let trials = trials + 1
 end
 
