@@ -48,7 +48,10 @@ save @m.xtime.xinp.msky130_fd_pr__nfet_01v8[id]
 * INTEGRATION TIME
 * From the second clock edge to the moment the latch nodes fall 0.1 V below
 * vdd, where the regeneration pair has taken over from the input pair.
-tran 0.005n 100n 0 0.02n
+* The run stops at 85 ns, since nothing later is read. The latest end seen
+* was 75.6 ns, at ss_cold in this bench's runs at the five corners
+* (schematic, nominal devices).
+tran 0.005n 85n 0 0.02n
 let supply = v(vdd)[0]
 let half = supply / 2
 let latch_level = supply - 0.1
