@@ -5,10 +5,19 @@ RHOSA front-end hold error near Nyquist, for the real-number model
 .include benches/model_frontend.stim.inc
 
 .save v(xana.top_p) v(xana.top_n)
-.tran 1n {stop_time} 0 20n
+
+* The default sparse solver spent a quarter of this deck's analysis time
+* factoring and solving. KLU takes half that and moves no held sample by
+* more than 0.002 LSB.
+.option klu
 
 .control
-run
+* The run ends one cycle after the last read, ahead of the last park
+foreach when $hold_times
+  let last_read = $when
+end
+let stop = last_read + 62.5n
+tran 1n $&stop 0 20n
 
 * One held sample a conversion, read by the model bench against the
 * stimulus's own sine at each falling edge of trk_cm

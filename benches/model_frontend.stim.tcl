@@ -1,5 +1,7 @@
-stimulus::begin 1e-6 0.9 0.9
-stimulus::wait 8
+# A short ramp, then idle for as long as each conversion's hold, which
+# leaves the boost capacitors charged to the supply before the first c0.
+stimulus::begin 0.25e-6 0.9 0.9
+stimulus::wait 4
 
 # 1.5 Vppd at 15/32 MHz, the slope of a near-Nyquist input at 1 MS/s. Each
 # conversion tracks for the usual four cycles from parked plates, and the
