@@ -51,25 +51,21 @@ itop_p 0 top_p dc 0 ac 0
 itop_n 0 top_n dc 0 ac 0
 
 .control
-* WEIGHTS
+* WEIGHTS AND CAPACITANCE
 * As in the rhosa_cdac mismatch bench: a weight is the top-plate step for a
 * bit in units of one ideal unit's step without parasitic, so bit k reads
-* 2^k times the attenuation.
-foreach side p n
-  foreach bit 0 1 2 3 4 5 6 7 8 9 d
-    alter vbp{$side}{$bit} acmag = 1
-    ac lin 1 10Meg 10Meg
-    let value = 1024 * mag(v(top_{$side}))
-    echo "weight_{$side}{$bit} = $&value"
-    alter vbp{$side}{$bit} acmag = 0
-    destroy all
-  end
-end
-
-* CAPACITANCE
+* 2^k times the attenuation. The arrays and their loads are a reciprocal
+* network, so a unit AC current into the top plate draws from each bottom
+* plate's source exactly the top-plate step per volt of that plate. One AC
+* run a side then gives every weight, and the top plate's capacitance from
+* its voltage.
 foreach side p n
   alter itop_{$side} acmag = 1
   ac lin 1 10Meg 10Meg
+  foreach bit 0 1 2 3 4 5 6 7 8 9 d
+    let value = 1024 * mag(i(vbp{$side}{$bit}))
+    echo "weight_{$side}{$bit} = $&value"
+  end
   let farad = 1 / (2 * pi * 10e6 * mag(v(top_{$side})))
   let capacitance_pf = farad * 1e12
   echo "capacitance_{$side}_pf = $&capacitance_pf"
