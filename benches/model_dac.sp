@@ -54,11 +54,11 @@ itop_n 0 top_n dc 0 ac 0
 * WEIGHTS AND CAPACITANCE
 * As in the rhosa_cdac mismatch bench: a weight is the top-plate step for a
 * bit in units of one ideal unit's step without parasitic, so bit k reads
-* 2^k times the attenuation. The arrays and their loads are a reciprocal
-* network, so a unit AC current into the top plate draws from each bottom
-* plate's source exactly the top-plate step per volt of that plate. One AC
-* run a side then gives every weight, and the top plate's capacitance from
-* its voltage.
+* 2^k times the attenuation. The arrays and their top-plate loads form a
+* reciprocal network, so a unit AC current into the top plate draws from
+* each bottom plate's source the top-plate step per volt of that plate. One
+* AC run a side then gives every weight, and the top plate's capacitance
+* from its voltage, in place of one run a bit.
 foreach side p n
   alter itop_{$side} acmag = 1
   ac lin 1 10Meg 10Meg
