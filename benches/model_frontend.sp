@@ -6,10 +6,10 @@ RHOSA front-end hold error near Nyquist, for the real-number model
 
 .save v(xana.top_p) v(xana.top_n)
 
-* KLU in place of the default sparse solver halves the time spent factoring
-* and solving, a quarter of the analysis. In this deck's runs at tt and
-* ss_cold (nominal, extracted switches) it moved no held sample by more
-* than 0.002 LSB.
+* KLU in place of the default sparse solver took a quarter off this deck's
+* analysis time, in loading as well as in factoring, in side-by-side reruns
+* at tt (nominal, extracted switches). At tt and ss_cold it moved no held
+* sample by more than 0.002 LSB.
 .option klu
 
 .control
