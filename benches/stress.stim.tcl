@@ -7,12 +7,14 @@ stimulus::convert 1.3 0.5 512
 stimulus::convert 0.5 1.3 512
 
 # PREVIOUS CODE THEN FULL SCALE AND MID-SCALE
+# Each mid-scale conversion already leaves the next previous code on the
+# plates, so no conversion is spent on setting it up.
 stimulus::case previous_code
-foreach previous {256 511 512 767} {
-    stimulus::convert 0.9 0.9 $previous
+stimulus::convert 0.9 0.9 256
+foreach {previous next} {256 511 511 512 512 767 767 767} {
     stimulus::convert 1.3 0.5 $previous
     stimulus::convert 0.5 1.3 $previous
-    stimulus::convert 0.9 0.9 $previous
+    stimulus::convert 0.9 0.9 $next
 }
 
 # FULL-SCALE EDGES DURING BOOSTED TRACKING
