@@ -6,7 +6,7 @@ RHOSA front-end device stress
 
 * At the default tolerance the Miller kicks on the small logic nodes read
 * about 60 mV low at ff_cold.
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .save v(inp) v(inn) v(vdda) v(xana.xboot_p.gate) v(xana.xboot_n.gate)
 .tran 1n {stop_time} 0 20n
