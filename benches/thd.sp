@@ -4,6 +4,13 @@ RHOSA front-end distortion at 63/128 of the sample rate
 .include benches/frontend.inc
 .include benches/thd.stim.inc
 
+* Twice the default truncation-error tolerance cuts the time points by a
+* quarter. It moves the sampling edge by the same 65 ps in every conversion,
+* which delays the sampled sine and leaves its harmonics alone (design
+* notes, "Front-end bench run time"). Larger values left single held
+* samples 0.1 to 0.3 mV off at ss_hot.
+.option klu trtol=14
+
 .save v(xana.top_p) v(xana.top_n)
 .tran 1n {stop_time} 0 20n
 
