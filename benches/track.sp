@@ -4,6 +4,10 @@ RHOSA front-end tracking error after 250 ns
 .include benches/frontend.inc
 .include benches/track.stim.inc
 
+* KLU, and twice the default truncation-error tolerance, as in the thd
+* bench (design notes, "Front-end bench run time").
+.option klu trtol=14
+
 .save v(inp) v(inn) v(xana.top_p) v(xana.top_n)
 .tran 1n {stop_time} 0 20n
 
