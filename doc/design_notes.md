@@ -111,6 +111,8 @@ The integration capacitors of the comparator drawn a tenth of their area raised 
 
 The slip that now stands for this fault is in the DAC generator. Its array loop runs one unit too far (`<=` for `<`), so every bit and the dummy get one unit more than their weight, 1035 units in place of 1024. The DAC bench reads the weights as drawn (1.97, 2.96, 4.95, 8.88 and so on at tt sample 1), no block bench leaves its range, and the code error follows the number of bits set. A patched copy run with `signoff sim signoff/rhosa.toml model --corner tt` read 49.9 to 50.1 dB on all eight samples, with a 1.1 LSB rms error against a fitted sine (4.1 LSB at the worst code). It is the planted fault cdac_extra_unit. In the sign-off run of commit f0a3c26 the faulted copy gave a value at all 40 samples, 49.5 to 50.2 dB, and the sndr row failed, so the fault was caught. It ran for 61 min, two model runs at a time, the longest fault of that run.
 
+**Both model faults aimed at one run.** A fault reruns its row at every corner and sample, so both faults on the sndr row reran 40 model runs each, and cdac_extra_unit set the length of the whole fault phase. The project's own row sndr_typical judges the same figure, at least 56 dB, on a typical part (nominal devices at tt), and both faults now aim at it, so each reruns one model run. On nominal devices the small pair's offset stays inside the offset search's bracket, so comparator_small_pair now gives a figure and is caught. Runs of `signoff sim signoff/rhosa.toml model --corner tt --samples 0` on patched copies of commit 5733c4b read 54.91 dB with comparator_small_pair (noise estimate 0.865 mV) and 49.96 dB with cdac_extra_unit, against 60.38 dB on the clean design. The sndr row still runs its 40 mismatch samples among the rows, and comparator_small_pair has left the pending list.
+
 ## Logic bench
 
 - The RTL drops dac_en at the rising edge of c0, the edge that raises trk_in, and not half a cycle earlier; dac_en must stay high through the low half of c15 to hold the park. trk_in and dac_en never overlap for longer than zero time in either run, and in the core each side's trk is trk_in and not dac_en.
@@ -135,3 +137,26 @@ The machine was not slower so much as shared. Copies of the model bench's front-
 **FFT record's title line.** scripts/fft.tcl writes a title line above the codes, and the datasheet script's reader stopped on it. The reader now skips comment lines and requires 128 codes.
 
 **Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. It stands with that case on the pending list.
+
+## Sign-off run time
+
+The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, and the landed main took 62 min and 307 run-minutes on a faster machine. Two things set that length. The faults on the sndr row reran 40 model runs each, a few at a time, after every row had finished, and each deck spent most of its time points at the control edges. The figures below are from `signoff sim` runs of one bench at one corner, or from plain ngspice reruns of the decks it left, on this machine with other runs beside them, so every time is compared with a run of the unchanged deck under the same load.
+
+**Faults aimed at one-corner rows.** Both model faults now aim at sndr_typical, one model run each (above, "Both model faults aimed at one run"). inverted_trk_stress aims at the own row device_stress_typical, the stress bench at tt, since design review R3 asks for its failure at tt. A patched copy run with `signoff sim signoff/rhosa.toml stress --corner tt` printed no stress figure (every boosted gate stayed 0.5 to 1.3 V below its input), in 2.7 min. inverted_trk_track still reruns the tracking row at every corner, because the track bench is short. no_park_stress reruns the convert bench at ff_cold and ff_hot, as before.
+
+**Where a front-end run's time goes.** In a thd deck at tt cut to 18 conversions, rerun with `rusage all`, about 200 of the 245 accepted time points of each conversion lie within 20 to 40 ns of its five control events (c0 58, c4 24, c4.5 50, c5 35, c15.5 34). After each breakpoint the step restarts at 0.1 ns, falls to about 6 ps at the end of the 1 ns edge, and grows back while the buffers and the bootswitch settle. The ramp and the idle cycles before the first sample hold 0.5 % of the points, so shortening the stimulus pays little there. Device evaluation took 48 of 68 s and the matrix 14 s. The model bench's front-end deck showed the same pattern, about 225 points a conversion with fewer than 20 in the quiet stretches.
+
+**KLU.** ngspice's KLU solver in place of its default sparse solver cut a run by a quarter to a third, in loading as well as in factoring, with the same time points. It is set in the thd, track, stress and front-end fit decks. A full thd run at ss_hot gave identical samples (319 s against 234 s), and at ss_cold -80.435 against -80.417 dBc. In the fit deck no held sample moved by more than 0.002 LSB. On the offset search KLU flipped the last bisection step of the nominal tt offset, and on the model's DAC deck it was slower, so neither uses it.
+
+**Truncation-error tolerance in thd and track.** `trtol=14`, twice ngspice's default, cut the thd deck's time points by a quarter. A waveform rerun of the first four conversions at ss_cold shows the trk_cm buffer's 50 % crossing 65 ps earlier in every conversion, and the held difference settling within 2 ns of that edge and then the same through c14. A delay common to every sample shifts the sampled sine's phase and leaves its harmonics alone. thd moved by 0.05 dB at ss_cold (-80.417 to -80.467 dBc), well inside the 0.28 dB that the convergence runs allow, and tracking by at most 0.0002 LSB. At tt and the fast corners thd reads -100 to -111 dBc either way, the solver's floor. Larger values were tried and not taken: trtol 20 and 30 left single held samples 0.14 and 0.32 mV off at ss_hot (-91.30 and -88.84 dBc against -92.24), and a 50 ns maximum step with trtol 30 read -78.06 dBc at ss_cold. The stress bench keeps the default, because trtol 14 read 2.7 mV low at ff_cold and moved the worst device at ff_hot. The default tolerance itself leaves one sample about 90 uV off at each fast corner, part of the floor there. `make convergence` runs thd and track with trtol 14 left in the decks.
+
+**Stress set-up conversions.** Each previous code of the stress bench was set up by a conversion of its own. The mid-scale conversion that ends each previous code's three now holds the next previous code, so every previous code (256, 511, 512 and 767) is still followed by +FS, -FS and mid-scale, in three conversions fewer. worst_v, every case's figure and the worst device are the same to 10 uV at ff_cold (1.96299 V) and ff_hot (1.94103 V), and the run took 84 s against 147 s with KLU as well.
+
+**Shorter model runs.** A nominal model run at tt took 37.7 s (`signoff sim signoff/rhosa.toml model --corner tt --samples 0`): the fit deck 25.2 s, the offset search 4.2 s, the noise bench 2.0 s, the DAC bench 1.8 s and the model itself 0.55 s.
+- The fit deck's ramp is 0.25 us with four idle cycles, in place of 1 us and eight. The boost capacitors are at 1.710 V at every c0 at ss_cold, and the first conversion's gate at c3.9 is unchanged at 2.6927 V.
+- The fit deck ends one cycle after its last read, ahead of the last park, and uses KLU (above).
+- The offset search tries an end of its bracket only when the halvings never left it. The 40 corner and sample runs gave the same offsets, and a copy with a 60 mV offset of either sign still stops with the bracket error.
+- The noise bench's timing copy stops at 85 ns, since the latest end of integration was 75.6 ns (ss_cold). Every printed figure is unchanged at the five corners.
+- The DAC weights come from one AC run a side: the arrays and their loads are a reciprocal network, so a unit AC current into the top plate draws from each bottom plate's source that plate's weight. The weights are unchanged at tt, at ss_cold nominal and samples 1 and 2, and with the cdac_extra_unit patch.
+- A nominal tt run now takes 33 to 35 s against 46 to 48 s for the unchanged bench on the same load. The front-end THD reads -80.854 dBc at ss_cold against -80.890 dBc before and -80.42 dBc from the thd bench, and sndr, sfdr and thd are unchanged at tt and ss_cold.
+- Not taken: a 50 ns step in the fit deck (-81.26 dBc at ss_cold, residual 0.0097 LSB), a three-cycle hold (1 % saved), nine conversions (the THD moved to -81.62 or -80.55 dBc depending on the sample dropped), and a larger step or KLU in the offset search (the nominal tt offset flipped sign in its last step).
