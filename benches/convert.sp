@@ -8,13 +8,18 @@ RHOSA whole converter, eight DC codes
 * their thresholds, so the default tolerance is too coarse.
 .option reltol=1e-4
 
+* KLU in place of the default sparse solver, for run time only
+.option klu
+
 * TIMING
 * Reset is released in the low half of a clock cycle; the logic's own
-* synchroniser places the first c0 at t_first.
-.param ramp_time=2u
+* synchroniser places the first c0 at t_first. The ramp can be short: by the
+* first c0 every saved node sits where a 2 us ramp leaves it, except two
+* floating stack nodes in each bootswitch, which the first c0 drives.
+.param ramp_time=0.5u
 .param period=62.5n
-.param t_release=2.55u
-.param t_first=2.6875u
+.param t_release=0.55u
+.param t_first=0.6875u
 .param stop_time={t_first + 8.1u}
 
 vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n {period / 2 - 0.1n} {period})
