@@ -4,6 +4,9 @@ RHOSA supply and reference current at 1 MS/s
 .include benches/frontend.inc
 .include build/rhosa_sar.spice
 
+* KLU in place of the default sparse solver, for run time only
+.option klu
+
 * TIMING
 * A short ramp, then five conversions from the first c0 at t_first; the
 * currents are averaged over the last four.
