@@ -17,8 +17,7 @@ set record_length 128
 set cycles 63
 
 # TIMING
-# The supply ramp, reset release and first c0 of benches/convert.sp, in
-# every run
+# The supply ramp, reset release and first c0 of every run
 set ramp_time 2e-6
 set clock_period 62.5e-9
 set conversion_period [expr {16 * $clock_period}]
