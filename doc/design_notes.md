@@ -160,3 +160,10 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 - The DAC weights come from one AC run a side: the arrays and their loads are a reciprocal network, so a unit AC current into the top plate draws from each bottom plate's source that plate's weight. The weights are unchanged at tt, at ss_cold nominal and samples 1 and 2, and with the cdac_extra_unit patch.
 - A nominal tt run now takes 33 to 35 s against 46 to 48 s for the unchanged bench on the same load. The front-end THD reads -80.854 dBc at ss_cold against -80.890 dBc before and -80.42 dBc from the thd bench, and sndr, sfdr and thd are unchanged at tt and ss_cold.
 - Not taken: a 50 ns step in the fit deck (-81.26 dBc at ss_cold, residual 0.0097 LSB), a three-cycle hold (1 % saved), nine conversions (the THD moved to -81.62 or -80.55 dBc depending on the sample dropped), and a larger step or KLU in the offset search (the nominal tt offset flipped sign in its last step).
+
+**Whole-converter decks.** A rerun of the convert deck at tt with `rusage all` (signoff's deck of commit 0103a84) took 356 s in the transient: 44,877 time points, 155,547 iterations and 239 s of device evaluation. Power-up to the first c0 held 5 % of the accepted points, and each bit cycle about 300, bunched at the two clock edges, against about 37 in a tracking cycle. The 5 ns step cap was reached about four times a bit cycle, and the stress probes' post-processing took 0.28 s.
+- Both decks now use KLU. On the power deck at tt it read idd 18.7679 against 18.7714 uA and iref 15.9589 uA both times, in 341 s against 555 s.
+- The convert deck ramps its supplies over 0.5 us instead of 2 us, with reset released at 0.55 us and the first c0 at 0.6875 us. At the first c0 every saved node sits within 0.1 uV of where the 2 us ramp left it, except two floating stack nodes in each bootswitch (boost_a and first_a, 26 mV apart at tt), which the first c0 drives to the supply within 5 ns. The codes, stress_v and its device, and the peak of every conversion (to 10 uV) are the same at tt and ff_cold, and the deck took 227 s against 354 s at tt and 221 s against 342 s at ff_cold.
+- residue_lsb fell from 0.0028 to 0.0013 LSB at tt and from 0.0056 to 0.0006 LSB at ff_cold, with no change in the circuit. The bench reads the residue 0.1 ns before each comparator edge, at an instant that `$&` prints with six digits, so past 10 us it was rounded to 0.1 ns, and the last conversion of the 2 us-ramp record sat past 10 us. There the reading caught the start of the clock's kickback (at tt, edge 12 reads -0.00035 LSB settled, +0.0015 LSB at -0.1 ns and +0.0098 LSB at -0.05 ns). The shorter record ends before 10 us. The earlier 0.0056 LSB was this artefact, and conversions 1 to 7 agree within 4e-5 LSB at tt and ff_cold.
+- The power deck keeps its 1 us ramp and 5 ns step. A 0.5 us ramp or a 20 ns step moved idd by 0.4 to 1.4 %, since a charge of about 1.25 pC drawn in one c15 falls in or out of the averaging window with the ramp, and the longer step lowers the logic current by 0.7 %.
+- Not taken on convert: a 20 ns maximum step (no gain, the cap is rarely reached), and ngspice's `xtrtol`. With an XSPICE device in the deck ngspice lowers the truncation-error tolerance to 1. xtrtol 7 ran in 144 s but gave codes 16, 1008, 153, 870, 302, 725, 452 and 570, and xtrtol 2 converted 723 as 724 and 573 as 572 at ss_cold.
