@@ -47,8 +47,9 @@ covers it.
        every boosted gate rose 0.5 VDD above its input at every sampling
        instant. Turn-off is exercised with the input held at 0.5 V and 1.3 V.
      - planted fault inverted_trk, now an inverter between the and2b gate
-       and each bootswitch in rhosa_analog, which must fail the tracking and
-       device_stress rows.
+       and each bootswitch in rhosa_analog, which must fail the tracking row
+       at every corner and the own row device_stress_typical, the stress
+       bench at tt.
    * - R4
      - References and vcm applied ahead of vdda forward-bias the driver and
        cmswitch PMOS wells.
@@ -62,8 +63,11 @@ covers it.
    * - R5
      - No CPU budget for CI.
      - major
-     - Run times are measured per bench and recorded in the README.
-     - README table of bench times at tt and the whole CI time.
+     - Run times are budgeted and measured per bench and recorded in the
+       README. Each planted fault reruns the shortest row that its slip
+       moves, the two model faults one nominal model run at tt.
+     - README table of bench budgets and times at every corner, and the
+       whole CI time and run-minutes.
    * - R6
      - The comparator sense against the SAR rule was not stated, so every
        decision could be inverted.
