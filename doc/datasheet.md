@@ -64,14 +64,15 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Resolution | | 10 bit | | | |
 | Sample rate | 16 MHz clock | 1 MS/s | | | |
 | SNDR | 1.5 Vppd at 511/1024 of fs, 1024 points, 8 mismatch samples a corner | 59.87 dB | ff_hot, sample 8 (tt 60.37, ss_cold 60.72, ss_hot 60.13, ff_cold 60.54) | model | sign-off |
+| SNDR, typical part | as SNDR, nominal devices | 60.38 dB | tt | model | sign-off |
 | SFDR | as SNDR | 76.46 dB | ss_cold, sample 2 | model | sign-off |
 | THD | as SNDR | -73.98 dBc | ss_cold, sample 2 (at most -75.78 at the other corners) | model | sign-off |
 | SNDR, SFDR, THD | 1.5 Vppd at 63/128 of fs, 128 conversions, whole converter, logic through d_cosim | 61.80 dB, 71.44 dB, -73.45 dBc | tt | extracted | make fft |
 | SNDR, SFDR, THD | as the line above | 61.32 dB, 71.79 dB, -70.98 dBc | tt, nominal devices, noise estimate on | model | make plots |
-| Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.4 dBc | ss_cold (tt -110.0) | extracted | sign-off |
-| Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0035 LSB | ff_cold | extracted | sign-off |
+| Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.5 dBc | ss_cold (tt -111.1) | extracted | sign-off |
+| Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0034 LSB | tt | extracted | sign-off |
 | Code error, eight DC inputs | untrimmed, nominal devices | 0 LSB | every corner | extracted | sign-off |
-| Settling residue | as above | 0.0056 LSB | ff_cold | extracted | sign-off |
+| Settling residue | as above | 0.0047 LSB | ss_hot | extracted | sign-off |
 | Model against transistors | the eight DC codes, nominal devices, model noise off | 0 LSB | every corner | model and extracted | sign-off |
 | DAC DNL | small-signal bit weights, 8 mismatch samples a corner | 0.123 LSB | ff_cold, sample 6 | schematic | sign-off |
 | DAC INL | as DNL | 0.076 LSB | ff_cold, sample 6 | schematic | sign-off |
@@ -81,7 +82,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
 | Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
 
-"Sign-off" is `signoff run signoff/rhosa.toml` on a clean clone of commit f0a3c26 on 2026-12-25, whose model bench fits the hold error to 10 conversions. Every figure of that run outside the model rows equals that of the sign-off run of commit 00d51c2, which fitted 12. "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
+"Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 808c7d6 on 2026-12-26. Its circuits are those of the earlier sign-off of commit f0a3c26, and its benches run with the faster solver settings and shorter starts of the README's run-time section. The worst model figures, the codes, the stress and the currents read as in that run. The front-end THD moved by 0.05 dB at ss_cold, and the settling residue no longer catches the start of the comparator clock's kickback in the last conversion, which read 0.0056 LSB at ff_cold before (design notes, "Sign-off run time"). "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
 
 ## Power and figure of merit
 
@@ -97,7 +98,7 @@ The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With th
 
 ## Comparator offset and noise
 
-The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic, sign-off run of commit f0a3c26). signoff gives the mean and sigma at tt; those of the other corners were computed from the same runs' offsets, which the model bench printed.
+The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic, sign-off run of commit 808c7d6, the same offsets as that of commit f0a3c26). signoff gives the mean and sigma at tt; those of the other corners were computed from the same runs' offsets, which the model bench printed.
 
 | Corner | Mean (mV) | Sigma (mV) | Worst (mV) |
 |---|---|---|---|
