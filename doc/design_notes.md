@@ -168,4 +168,4 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 - The power deck keeps its 1 us ramp and 5 ns step. A 0.5 us ramp or a 20 ns step moved idd by 0.4 to 1.4 %, since a charge of about 1.25 pC drawn in one c15 falls in or out of the averaging window with the ramp, and the longer step lowers the logic current by 0.7 %.
 - Not taken on convert: a 20 ns maximum step (no gain, the cap is rarely reached), and ngspice's `xtrtol`. With an XSPICE device in the deck ngspice lowers the truncation-error tolerance to 1. xtrtol 7 ran in 144 s but gave codes 16, 1008, 153, 870, 302, 725, 452 and 570, and xtrtol 2 converted 723 as 724 and 573 as 572 at ss_cold.
 
-**Result.** In the CI run of a clean clone of commit 808c7d6 the rhosa configuration took 1209 s on eight cores (656 s of rows, 553 s of faults) and CI 20.6 min, and the runs added up to 103.9 minutes, 84.1 for the rows and 20.3 for the faults (README, run times). All 27 rows passed and five of the six faults were caught, as before. The longest run was the no_park fault's convert run at ff_hot, 9.0 min against 3.9 min for the same bench without the fault, and it set the length of the fault phase. Its cause was not looked into.
+**Result.** In the CI run of a clean clone of commit 808c7d6 the rhosa configuration took 1209 s on eight cores (656 s of rows, 553 s of faults) and CI 20.6 min, and the runs added up to 103.9 minutes, 83.5 for the rows and 20.4 for the faults (README, run times). All 27 rows passed and five of the six faults were caught, as before. The longest run was the no_park fault's convert run at ff_hot, 9.0 min against 3.9 min for the same bench without the fault, and it set the length of the fault phase. Its cause was not looked into.
