@@ -82,7 +82,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
 | Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
 
-"Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 808c7d6 on 2026-12-26. Its circuits are those of the earlier sign-off of commit f0a3c26, and its benches run with the faster solver settings and shorter starts of the README's run-time section. The worst model figures, the codes, the stress and the currents read as in that run. The front-end THD moved by 0.05 dB at ss_cold, and the settling residue no longer catches the start of the comparator clock's kickback in the last conversion, which read 0.0056 LSB at ff_cold before (design notes, "Sign-off run time"). "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
+"Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 808c7d6 on 2026-12-26. Its circuits are those of the earlier sign-off of commit f0a3c26, and its benches run with the faster solver settings and shorter starts of the README's run-time section. The worst model figures, the codes, the stress and the currents read as in that run. The front-end THD moved by 0.05 dB at ss_cold, and the settling residue no longer reads its last conversion at a rounded instant, which gave 0.0056 LSB at ff_cold before. The residue is read 0.1 ns before each comparator edge, and at ss_hot 2 ns before the edge it reads 0.0046 LSB at worst (design notes, "Sign-off run time"). "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
 
 ## Power and figure of merit
 

@@ -148,7 +148,7 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 
 **KLU.** ngspice's KLU solver in place of its default sparse solver cut a run by a quarter to a third, in loading as well as in factoring, with the same time points. It is set in the thd, track, stress and front-end fit decks. A full thd run at ss_hot gave identical samples (319 s against 234 s), and at ss_cold -80.435 against -80.417 dBc. In the fit deck no held sample moved by more than 0.002 LSB. On the offset search KLU flipped the last bisection step of the nominal tt offset, and on the model's DAC deck it was slower, so neither uses it.
 
-**Truncation-error tolerance in thd and track.** `trtol=14`, twice ngspice's default, cut the thd deck's time points by a quarter. A waveform rerun of the first four conversions at ss_cold shows the trk_cm buffer's 50 % crossing 65 ps earlier in every conversion, and the held difference settling within 2 ns of that edge and then the same through c14. A delay common to every sample shifts the sampled sine's phase and leaves its harmonics alone. thd moved by 0.05 dB at ss_cold (-80.417 to -80.467 dBc), well inside the 0.28 dB that the convergence runs allow, and tracking by at most 0.0002 LSB. At tt and the fast corners thd reads -100 to -111 dBc either way, the solver's floor. Larger values were tried and not taken: trtol 20 and 30 left single held samples 0.14 and 0.32 mV off at ss_hot (-91.30 and -88.84 dBc against -92.24), and a 50 ns maximum step with trtol 30 read -78.06 dBc at ss_cold. The stress bench keeps the default, because trtol 14 read 2.7 mV low at ff_cold and moved the worst device at ff_hot. The default tolerance itself leaves one sample about 90 uV off at each fast corner, part of the floor there. `make convergence` runs thd and track with trtol 14 left in the decks.
+**Truncation-error tolerance in thd and track.** `trtol=14`, twice ngspice's default, cut the thd deck's time points by a quarter. A waveform rerun of the first four conversions at ss_cold shows the trk_cm buffer's 50 % crossing 65 ps earlier in every conversion, and the held difference settling within 2 ns of that edge and then the same through c14. A delay common to every sample shifts the sampled sine's phase and leaves its harmonics alone. thd moved by 0.05 dB at ss_cold (-80.417 to -80.467 dBc), well inside the 0.28 dB that the convergence runs allow, and tracking by at most 0.0002 LSB. At tt and the fast corners thd reads -100 to -111 dBc either way, the solver's floor. Larger values were tried and not taken: trtol 20 and 30 left single held samples 0.14 and 0.32 mV off at ss_hot (-91.30 and -88.84 dBc against -92.24), and a 50 ns maximum step with trtol 30 read -78.06 dBc at ss_cold. The stress bench keeps the default, because trtol 14 read 2.7 mV low at ff_cold and moved the worst device at ff_hot. The default tolerance itself leaves one sample about 90 uV off at each fast corner, part of the floor there. `make convergence` runs thd and track with trtol 14 left in the decks. The held samples of both thd records at tt and ss_cold, fitted to a sine, show the same start-up error of alternating sign in the first samples (-17, +9.5 and -6 uV at tt before the change, -18, +9.2 and -5.4 uV after), and the same residual of 3.6 and 50 uV rms, so the record's shape did not change either.
 
 **Stress set-up conversions.** Each previous code of the stress bench was set up by a conversion of its own. The mid-scale conversion that ends each previous code's three now holds the next previous code, so every previous code (256, 511, 512 and 767) is still followed by +FS, -FS and mid-scale, in three conversions fewer. worst_v, every case's figure and the worst device are the same to 10 uV at ff_cold (1.96299 V) and ff_hot (1.94103 V), and the run took 84 s against 147 s with KLU as well.
 
@@ -164,8 +164,10 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 **Whole-converter decks.** A rerun of the convert deck at tt with `rusage all` (signoff's deck of commit 0103a84) took 356 s in the transient: 44,877 time points, 155,547 iterations and 239 s of device evaluation. Power-up to the first c0 held 5 % of the accepted points, and each bit cycle about 300, bunched at the two clock edges, against about 37 in a tracking cycle. The 5 ns step cap was reached about four times a bit cycle, and the stress probes' post-processing took 0.28 s.
 - Both decks now use KLU. On the power deck at tt it read idd 18.7679 against 18.7714 uA and iref 15.9589 uA both times, in 341 s against 555 s.
 - The convert deck ramps its supplies over 0.5 us instead of 2 us, with reset released at 0.55 us and the first c0 at 0.6875 us. At the first c0 every saved node sits within 0.1 uV of where the 2 us ramp left it, except two floating stack nodes in each bootswitch (boost_a and first_a, 26 mV apart at tt), which the first c0 drives to the supply within 5 ns. The codes, stress_v and its device, and the peak of every conversion (to 10 uV) are the same at tt and ff_cold, and the deck took 227 s against 354 s at tt and 221 s against 342 s at ff_cold.
-- residue_lsb fell from 0.0028 to 0.0013 LSB at tt and from 0.0056 to 0.0006 LSB at ff_cold, with no change in the circuit. The bench reads the residue 0.1 ns before each comparator edge, at an instant that `$&` prints with six digits, so past 10 us it was rounded to 0.1 ns, and the last conversion of the 2 us-ramp record sat past 10 us. There the reading caught the start of the clock's kickback (at tt, edge 12 reads -0.00035 LSB settled, +0.0015 LSB at -0.1 ns and +0.0098 LSB at -0.05 ns). The shorter record ends before 10 us. The earlier 0.0056 LSB was this artefact, and conversions 1 to 7 agree within 4e-5 LSB at tt and ff_cold.
+- residue_lsb fell from 0.0028 to 0.0013 LSB at tt and from 0.0056 to 0.0006 LSB at ff_cold, with no change in the circuit. The bench reads the residue 0.1 ns before each comparator edge, at an instant that `$&` prints with six digits, so past 10 us it was rounded to 0.1 ns, and the last conversion of the 2 us-ramp record sat past 10 us. There the reading caught the start of the clock's kickback (at tt, edge 12 reads -0.00035 LSB settled, +0.0015 LSB at -0.1 ns and +0.0098 LSB at -0.05 ns). The shorter record ends before 10 us, so that rounding is gone, and conversions 1 to 7 agree within 4e-5 LSB at tt and ff_cold. The earlier 0.0056 LSB was this artefact. The reading 0.1 ns before an edge can still catch the start of the kickback at the slow corners. In a rerun of the ss_hot deck of the CI run of commit 808c7d6 with the residue printed at three instants before each of the 80 edges, the worst edge (0.0047 LSB, the printed figure) read 0.0021 LSB 0.3 ns before the edge and 0.0040 LSB 2 ns before it. Over all edges the worst reads 0.0028 LSB at 0.3 ns and 0.0046 LSB at 2 ns, so the settling residue at ss_hot is near 0.005 LSB whichever instant is taken. The bench's instant was left as it is.
 - The power deck keeps its 1 us ramp and 5 ns step. A 0.5 us ramp or a 20 ns step moved idd by 0.4 to 1.4 %, since a charge of about 1.25 pC drawn in one c15 falls in or out of the averaging window with the ramp, and the longer step lowers the logic current by 0.7 %.
 - Not taken on convert: a 20 ns maximum step (no gain, the cap is rarely reached), and ngspice's `xtrtol`. With an XSPICE device in the deck ngspice lowers the truncation-error tolerance to 1. xtrtol 7 ran in 144 s but gave codes 16, 1008, 153, 870, 302, 725, 452 and 570, and xtrtol 2 converted 723 as 724 and 573 as 572 at ss_cold.
+
+**Waveforms behind the new figures.** In a rerun of the stress deck at tt from the CI run of commit 808c7d6, the new row device_stress_typical (1.86556 V) is the bootswitch's bottom-plate PMOS at turn-off in the reset-assert case (19.632 us): the bottom plate dips to -64 mV while boost_b sits at 1.80 V, the event that sets the stress at ff_cold too. The codes of the nominal model run at tt behind sndr_typical, fitted to a sine, have an amplitude of 479.9 LSB and a residual of 0.325 LSB rms (0.77 LSB at worst), which gives the same 60.38 dB.
 
 **Result.** In the CI run of a clean clone of commit 808c7d6 the rhosa configuration took 1209 s on eight cores (656 s of rows, 553 s of faults) and CI 20.6 min, and the runs added up to 103.9 minutes, 83.5 for the rows and 20.4 for the faults (README, run times). All 27 rows passed and five of the six faults were caught, as before. The longest run was the no_park fault's convert run at ff_hot, 9.0 min against 3.9 min for the same bench without the fault, and it set the length of the fault phase. Its cause was not looked into.
