@@ -35,7 +35,7 @@ vbpn9 bpn9 0 dc 0.9 ac 0
 vbpnd bpnd 0 dc 0.9 ac 0
 
 * ARRAYS AND TOP-PLATE LOADS
-* Both top plates float as while the DAC settles, with the common-mode
+* Both top plates float as they do while the DAC settles, with the common-mode
 * switch open and the comparator in reset. 1 Gohm to vcm sets their DC level.
 xdac_p top_p bpp0 bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bpp9 bppd low low low low low low low low low low low low
 + vrefp vrefn vdd 0 rhosa_cdac
@@ -46,7 +46,8 @@ xcmp top_p top_n low cmp_p cmp_n vdd 0 rhosa_comparator
 rbias_p vcm top_p 1G
 rbias_n vcm top_n 1G
 
-* A unit AC current into each top plate in turn gives its capacitance.
+* A unit AC current into each top plate in turn gives its capacitance and
+* the weights.
 itop_p 0 top_p dc 0 ac 0
 itop_n 0 top_n dc 0 ac 0
 
