@@ -125,7 +125,7 @@ Run times, one ngspice thread a run, in minutes, from the CI run above (commit 8
 | faults comparator_small_pair_sndr, cdac_extra_unit_sndr | one nominal model run at tt each (sndr_typical) | 0.6 | 0.5, 0.5 | | | | | 1.0 |
 | fault trial_shift_logic | the logic bench with the trial bit shifted | 0.5 | 0.3 | | | | | 0.3 |
 
-The runs add up to 103.9 minutes, 83.5 for the rows (the two drawn blocks' configurations among them, under a minute) and 20.4 for the faults, against 200 CPU-minutes. The rhosa configuration took 1209 s (656 s for the rows and 553 s for the faults) and the whole of CI 1238 s (20.6 min) on eight cores, with an empty HOME, against 40 minutes. Four benches ran past their budget. thd took 5.1 min at ff_cold against 4.5, convert 4.6 min at ss_cold against 4.5, and four model runs 0.7 min against 0.6. The no_park fault's convert run at ff_hot took 9.0 min, against 3.9 min for the same bench without the fault. Its cause was not looked into, and that run alone set the length of the fault phase. The cdac and cmswitch benches are listed in the configuration but no row reads them, so signoff does not run them. By an estimate from these sums, not a run, a machine with two cores would take about 42 minutes for the rows and 14 for the faults at these speeds.
+The runs add up to 103.9 minutes, 83.5 for the rows (the two drawn blocks' configurations among them, under a minute) and 20.4 for the faults, against 200 CPU-minutes. The rhosa configuration took 1209 s (656 s for the rows and 553 s for the faults) and the whole of CI 1238 s (20.6 min) on eight cores, with an empty HOME, against 40 minutes. Four benches ran past their budget. thd took 5.1 min at ff_cold against 4.5, convert 4.6 min at ss_cold against 4.5, and four model runs 0.7 min against 0.6. The no_park fault's convert run at ff_hot took 9.0 min, against 3.9 min for the same bench without the fault. Its cause was not looked into, and that run alone set the length of the fault phase. The cdac and cmswitch benches are listed in the configuration but no row reads them, so signoff does not run them. A second CI run, on a clean clone of commit ae6ef80 (changes to the documents and one deck comment since 808c7d6), gave every figure of the first exactly, in 1126 s (18.8 min) and 96.7 run-minutes. By an estimate from these sums, not a run, a machine with two cores would take about 42 minutes for the rows and 14 for the faults at these speeds.
 
 Before this run the sign-off of commit f0a3c26 had taken 112 min on eight cores and 650 run-minutes on a slower machine, and the landed main 62 min and 307 run-minutes on a faster one. The cuts were the faults aimed at one-corner rows, and the solver and start-up changes of the design notes. No row, corner, sample count or limit was dropped or eased, and two own rows were added (device_stress_typical and sndr_typical).
 
