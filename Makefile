@@ -35,7 +35,9 @@ layout: $(LAYOUTS)
 
 layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png
 
-test:
+# The gate-level tests read the synthesised netlist and its SPICE, so the
+# test command builds them first on a fresh clone.
+test: synth
 	tclsh tests/all.tcl
 
 # The whole converter at tt, printing the eight codes
