@@ -13,7 +13,7 @@ RHOSA front-end hold error near Nyquist, for the real-number model
 .option klu
 
 .control
-* The run ends one cycle after the last read, ahead of the last park
+* The run ends one cycle after the last read, ahead of the last trk_cm rise
 foreach when $hold_times
   let last_read = $when
 end

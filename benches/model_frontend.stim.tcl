@@ -4,8 +4,8 @@ stimulus::begin 0.25e-6 0.9 0.9
 stimulus::wait 4
 
 # 1.5 Vppd at 15/32 MHz, the slope of a near-Nyquist input at 1 MS/s. Each
-# conversion tracks for the usual four cycles from parked plates, and the
-# hold is cut to four cycles to halve the run. The 10 samples turn
+# conversion tracks for the usual four cycles from the code 512 left by the
+# one before, and the hold is cut to four cycles to halve the run. The 10 samples turn
 # through 2.3 cycles of the sine on 10 distinct phases, with the input's
 # value and slope spread over the whole ellipse.
 stimulus::sine 0.375 468750

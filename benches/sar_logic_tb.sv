@@ -137,7 +137,8 @@ module sar_logic_tb;
   logic [9:0] result_code;
   bit         valid_expected;
   int         pulses;
-  bit         park_window;
+  bit         hold_window;      // low half of c15 and high half of c0
+  logic [9:0] last_trial;
   logic       previous_trk_in;
 
   bit         ramp_seen [0:1023];
@@ -147,12 +148,12 @@ module sar_logic_tb;
                      trk_cm, trk_in, clk_cmp, dac_en, dac_p, dac_n, data, valid);
   endfunction
 
-  function automatic bit parked();
-    return dac_p === 10'h3ff && dac_n === 10'h3ff;
+  function automatic bit held();
+    return dac_p === last_trial && dac_n === ~last_trial;
   endfunction
 
   function automatic bit reset_values();
-    return parked() && dac_en === 1'b1 && trk_cm === 1'b1 && trk_in === 1'b0 && valid === 1'b0 &&
+    return dac_p === 10'h000 && dac_n === 10'h3ff && dac_en === 1'b1 && trk_cm === 1'b1 && trk_in === 1'b0 && valid === 1'b0 &&
            (clk_cmp === 1'b0 || (pulse_may_finish && clk_cmp === 1'b1));
   endfunction
 
@@ -178,10 +179,12 @@ module sar_logic_tb;
     check(SEQUENCE, !(trk_in === 1'b1 && dac_en === 1'b1), {"overlap, ", where});
 
     if ((cycle == 0 && rising) || (cycle == 15 && !rising))
-      check(SEQUENCE, parked(), {"park, ", where});
-    else if (cycle >= 5)
+      check(SEQUENCE, held(), $sformatf("last trial %b held, %s", last_trial, where));
+    else if (cycle >= 5) begin
       check(SEQUENCE, dac_p === trial() && dac_n === ~trial(),
             $sformatf("trial %b, %s", trial(), where));
+      last_trial = trial();
+    end
 
     check(VALID, valid === (cycle == 0 && valid_expected), {"valid, ", where});
   endtask
@@ -259,7 +262,7 @@ module sar_logic_tb;
         result_kind    = sampled_kind;
         result_code    = decided;
       end
-      park_window = 1;
+      hold_window = 1;
     end
 
     expect_outputs(rising);
@@ -346,11 +349,11 @@ module sar_logic_tb;
       end
     end
 
-  always @(negedge clk) park_window = 0;
+  always @(negedge clk) hold_window = 0;
 
   always @(dac_p, dac_n)
-    if (park_window && !in_reset)
-      check(SEQUENCE, parked(), {"park left early, ", outputs()});
+    if (hold_window && !in_reset)
+      check(SEQUENCE, held(), {"last trial left early, ", outputs()});
 
   always @(trk_cm, trk_in, clk_cmp, dac_en, dac_p, dac_n, valid)
     if (hold_reset)
@@ -390,7 +393,8 @@ module sar_logic_tb;
     result_pending     = 0;
     valid_expected     = 0;
     valid_period_known = 0;
-    park_window        = 0;
+    hold_window        = 0;
+    last_trial         = '0;  // reset drives code 0 up to the first c0
     #(SETTLE);
     hold_reset = 1;
     check(RESET, reset_values(), {"at assertion, ", outputs()});

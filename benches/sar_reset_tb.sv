@@ -10,7 +10,7 @@ module sar_reset_tb;
   // CATEGORIES
   localparam int RELEASE  = 0;
   localparam int OVERLAP  = 1;
-  localparam int PARK     = 2;
+  localparam int HOLD     = 2;
   localparam int SEQUENCE = 3;
   localparam int CODE     = 4;
   localparam int UNKNOWN  = 5;
@@ -21,7 +21,7 @@ module sar_reset_tb;
     case (category)
       RELEASE:  return "release";
       OVERLAP:  return "overlap";
-      PARK:     return "park";
+      HOLD:     return "hold";
       SEQUENCE: return "sequence";
       CODE:     return "code";
       UNKNOWN:  return "unknown";
@@ -88,8 +88,10 @@ module sar_reset_tb;
   bit         expected_set;
   logic [9:0] next_expected;  // code of the conversion under way
 
-  function automatic bit parked();
-    return dac_en === 1'b1 && dac_p === 10'h3ff && dac_n === 10'h3ff &&
+  logic [9:0] last_trial;     // plates in the high half of c15
+
+  function automatic bit at_rest();
+    return dac_en === 1'b1 && dac_p === 10'h000 && dac_n === 10'h3ff &&
            trk_cm === 1'b1 && trk_in === 1'b0 && clk_cmp === 1'b0;
   endfunction
 
@@ -107,7 +109,7 @@ module sar_reset_tb;
     c0 = rising && trk_in === 1'b1 && previous_trk_in === 1'b0;
 
     if (in_reset || (awaiting_c0 && !c0)) begin
-      check(PARK, parked() && valid === 1'b0, {"reset: ", outputs()});
+      check(HOLD, at_rest() && valid === 1'b0, {"reset: ", outputs()});
       if (awaiting_c0) begin
         if (rising) rises_since_release++;
         else        falls_since_release++;
@@ -146,12 +148,15 @@ module sar_reset_tb;
       check(SEQUENCE, valid === (cycle == 0 && finished), $sformatf("c%0d: %s", cycle, outputs()));
       if (rising && cycle == 5)
         check(SEQUENCE, dac_p === 10'b10_0000_0000, $sformatf("first trial: %s", outputs()));
-      if (cycle >= 5 && !(cycle == 15 && !rising))
+      if (cycle >= 5)
         check(SEQUENCE, dac_n === ~dac_p, $sformatf("c%0d: %s", cycle, outputs()));
 
-      // Park after bit 0
-      if (!rising && cycle == 15)
-        check(PARK, parked(), {"c15 low: ", outputs()});
+      // Last trial held after bit 0
+      if (rising && cycle == 15)
+        last_trial = dac_p;
+      if ((!rising && cycle == 15) || (rising && cycle == 0 && finished))
+        check(HOLD, dac_p === last_trial && dac_n === ~last_trial,
+              $sformatf("c%0d %s, last trial %b: %s", cycle, rising ? "high" : "low", last_trial, outputs()));
 
       // Result of the conversion that has just ended
       if (rising && cycle == 0 && finished && expected_set)
@@ -216,7 +221,7 @@ module sar_reset_tb;
     clock_low = !clk;
     assert_reset();
     #(SETTLE);
-    check(ASYNC, dac_en === 1'b1 && dac_p === 10'h3ff && dac_n === 10'h3ff &&
+    check(ASYNC, dac_en === 1'b1 && dac_p === 10'h000 && dac_n === 10'h3ff &&
                  trk_cm === 1'b1 && trk_in === 1'b0 && valid === 1'b0 &&
                  (!clock_low || clk_cmp === 1'b0),
           $sformatf("reset asserted in c%0d: %s", k, outputs()));

@@ -17,9 +17,9 @@ module rhosa_sar (
 );
 
   // RESET SYNCHRONISER
-  // Two flops release the reset just after a rising edge, which starts c15.
-  // Its falling edge parks the array before the first c0, in whichever clock
-  // half rst_n was released.
+  // Two flops release the reset just after a rising edge, which starts c15,
+  // so trk_cm is high for a whole low half before the first c0, in whichever
+  // clock half rst_n was released.
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -35,7 +35,7 @@ module rhosa_sar (
   logic       started;  // a conversion has begun since reset
   logic       track;    // c0 to c3
   logic       late;     // low half of c3 and high half of c4
-  logic       park;     // low half of c15 and high half of c0
+  logic       cm_lead;  // low half of c15 and high half of c0
   logic [9:0] code;     // trial code, decided bits 9 to 1
   logic       lsb;      // decided bit 0
   logic [9:0] trial;
@@ -66,17 +66,17 @@ module rhosa_sar (
   // One-hot bit under trial, bit 9 in c6 down to bit 0 in c15, none before c6
   assign trial = 10'd1 << (4'd15 - cycle);
 
-  // Bit 0 is decided into its own flop, so the code and the park flag never
-  // move together and dac_p and dac_n enter the park without a glitch.
+  // Bit 0 is decided into its own flop, so no plate moves after the last
+  // trial. Reset drives code 0.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      late <= 1'b0;
-      park <= 1'b1;
-      code <= '0;
-      lsb  <= 1'b0;
+      late    <= 1'b0;
+      cm_lead <= 1'b1;
+      code    <= '0;
+      lsb     <= 1'b0;
     end else begin
-      late <= cycle == 4'd3;
-      park <= cycle == 4'd15;
+      late    <= cycle == 4'd3;
+      cm_lead <= cycle == 4'd15;
       if (cycle == 4'd0)
         code <= 10'b10_0000_0000;
       else if (cycle >= 4'd6 && cycle <= 4'd14)
@@ -89,10 +89,10 @@ module rhosa_sar (
   // Each OR joins flops of opposite edges whose high times overlap, so only one
   // input moves at a time. The next trial code appears at c0's falling edge,
   // after dac_en has fallen, and is hidden from the array until c5.
-  assign trk_cm = track | park;
+  assign trk_cm = track | cm_lead;
   assign trk_in = track | late;
-  assign dac_p  = code | {10{park}};
-  assign dac_n  = ~code | {10{park}};
+  assign dac_p  = code;
+  assign dac_n  = ~code;
 
   // COMPARATOR CLOCK
   rhosa_clock_gate comparator_gate (

@@ -23,7 +23,7 @@ proc stimulus::signal {name value} {
     lappend order $name
 }
 
-# Logic signals start in the reset state with every bottom plate parked on vrefp
+# Logic signals start in the reset state, code 0 on the drivers
 proc stimulus::begin {ramp_time inp inn} {
     variable time
     variable order {}
@@ -36,7 +36,7 @@ proc stimulus::begin {ramp_time inp inn} {
     signal clk_cmp 0
     signal dac_en 1
     for {set bit 0} {$bit < 10} {incr bit} {
-        signal dac_p$bit 1
+        signal dac_p$bit 0
         signal dac_n$bit 1
     }
     signal inp $inp
@@ -61,14 +61,6 @@ proc stimulus::code {when word} {
         set value [expr {($word >> $bit) & 1}]
         set_at $when dac_p$bit $value
         set_at $when dac_n$bit [expr {1 - $value}]
-    }
-}
-
-proc stimulus::park {when} {
-    set_at $when trk_cm 1
-    for {set bit 0} {$bit < 10} {incr bit} {
-        set_at $when dac_p$bit 1
-        set_at $when dac_n$bit 1
     }
 }
 
@@ -122,13 +114,14 @@ proc stimulus::convert {inp inn word args} {
         set_at [expr {$start + $cycle * $period}] inn $step_inn
     }
 
-    # Reset: the logic parks at once and restarts from c15 after release
+    # Reset: code 0 at once, and the logic restarts from c15 after release
     if {$option(-reset) ne {}} {
         set assert [expr {$start + $option(-reset) * $period}]
         lappend samples [expr {$assert - 2e-9}]
         set_at $assert trk_in 0
         set_at $assert dac_en 1
-        park $assert
+        set_at $assert trk_cm 1
+        code $assert 0
         set time [expr {$assert + 8 * $period}]
         return
     }
@@ -141,11 +134,10 @@ proc stimulus::convert {inp inn word args} {
     set_at [expr {$start + $track * $period}] trk_cm 0
     set_at [expr {$start + ($track + 0.5) * $period}] trk_in 0
 
-    # c5 to c15: fixed code, then park after bit 0
+    # c5 to c15: fixed code, held after bit 0 while the top plates go to vcm
     set_at [expr {$start + ($track + 1) * $period}] dac_en 1
     code [expr {$start + ($track + 1) * $period}] $word
     set_at [expr {$start + ($track + $hold - 0.5) * $period}] trk_cm 1
-    park [expr {$start + ($track + $hold - 0.5) * $period}]
     set time [expr {$start + ($track + $hold) * $period}]
 }
 

@@ -4,14 +4,14 @@
 
 - **Gate-low flag on the bootswitch.** rhosa_bootswitch has one port more than the architecture lists, `off`, which is high once the boosted gate has been pulled to ground. In rhosa_analog the drivers of both arrays are enabled by `dac_en` and both flags together (`sky130_fd_sc_hd__and3_2`), so a reset asserted during boosted tracking cannot start the drivers while a gate is still near 3 V. The flag is taken from the cascode's lower node through a low-threshold inverter, so it rises only when the gate is nearly at ground.
 - **Input switches gated by dac_en.** Each side's `trk` is `trk_in` and not `dac_en` (`sky130_fd_sc_hd__and2b_1`). dac_en falls on the same clock edge that raises trk_in, and the gate keeps the switches open until the drivers are released.
-- **Parking on VREFP.** After bit 0 is taken in c15, and during reset, the logic closes trk_cm and drives every bottom plate of both arrays to VREFP (dac_p = dac_n = all ones) until c0. Every tracking phase therefore starts from the same plate pattern, whatever the previous code. Reset parks the plates the same way instead of driving code 0. The reason is below under the source-follower stall.
+- **trk_cm high in reset and after bit 0.** Reset drives code 0 with dac_en high, as the architecture has it, but it also holds trk_cm high, so the top plates sit at vcm and never float while the arrays are driven. After bit 0 is taken at the falling edge of c15, trk_cm rises again half a cycle before trk_in, and the plates keep the last trial code until dac_en falls at c0. The plates were parked on VREFP in that half cycle until the park was dropped (below, "The park dropped").
 - **Reset synchroniser.** rst_n asserts asynchronously and is released through two flops on the rising clock edge, so a c15 falling edge always comes before the first c0.
 - **Two output vectors for d_cosim.** The wrapper rhosa_sar_cosim has one input vector and two output vectors, `result` (valid and data) and `drive` (the controls of the analog core). The glue code that `ngspice vlnggen` compiles reads each output bit with a 32-bit shift, so in a test vector of 35 bits, bits 32 to 34 came out as copies of bits 0 to 2. The Makefile checks the port list of the built library against the one benches/logic.inc expects.
 - **Buffers.** Every logic output that reaches an analog block passes a `sky130_fd_sc_hd__buf_2` (or the and2b/and3 gates above) inside rhosa_analog.
 
 ## Failures met and their fixes
 
-**Source-follower stall before the boost.** With its gate at VDD, a bit switch whose plate sits at 0.5 V below a 1.3 V input is a source follower. In a single-block run at ff_hot the MSB plate rose only from 0.5 V to 0.87 V in the 15 ns before the boost, so the boost would have put about 2.1 V across gate and plate. Lengthening the delay trades directly against tracking time. Parking every plate on VREFP before tracking removes the case: a plate then only has to fall towards the input, and an NMOS with its gate at VDD pulls a plate down at full drive.
+**Source-follower stall before the boost.** With its gate at VDD, a bit switch whose plate sits at 0.5 V below a 1.3 V input is a source follower. In a single-block run at ff_hot the MSB plate rose only from 0.5 V to 0.87 V in the 15 ns before the boost, so the boost would have put about 2.1 V across gate and plate. Lengthening the delay trades directly against tracking time. Parking every plate on VREFP before tracking removed the case: a plate then only has to fall towards the input, and an NMOS with its gate at VDD pulls a plate down at full drive. The rebuilt delay cell below gives the follower 9 to 12 ns, and the park was later dropped (below, "The park dropped").
 
 **Turn-off overstress from a fast bottom plate.** In the first stress run at tt (2.06 V) the boost capacitor's bottom plate was grounded within 0.3 ns at turn-off. The top plate followed at once, but the gate, which is discharged into the top plate through the pass PMOS, lagged by 0.4 V, and the pass node followed the bottom plate. The gate-drain voltage of the pass PMOS reached 2.06 V. The bottom plate is now discharged by a weak device (0.42/0.5 um), so the gate keeps up with the top plate.
 
@@ -39,7 +39,7 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
 
-**The park is no longer load-bearing.** The logic-driven stress row on the convert bench read the same with the park deleted from the logic (planted fault no_park) as without: 1.989 V with and without it at ff_cold, both before attempt 4, and 1.963 V at ff_hot with it deleted before attempt 4, against 1.963 V without the fault after attempt 4. The worst device there was the lift node's inverter, not a bit switch. With the park deleted from the stress bench's own stimulus, the previous-code window read 1.974 V at ff_cold and 1.963 V at ff_hot, again the same as with it. In a waveform rerun of the faulted convert deck at ff_cold, the P plates left at 0.5 V under a 1.29 V input were pulled within 0.1 V of the input in the first step, before the boost, and the largest gate-to-plate voltage was 1.70 V. In the stress reruns at ff_cold the first step took the gate to VDD within about 0.5 ns, so the source follower has the whole delay of 9 to 12 ns at ff. The single-block run above was made on an earlier cell and was not repeated. We keep the park, because it gives every tracking phase the same starting plates. The planted fault stays in as a listed miss, because no row can catch it on this design.
+**The park is no longer load-bearing.** The logic-driven stress row on the convert bench read the same with the park deleted from the logic (planted fault no_park) as without: 1.989 V with and without it at ff_cold, both before attempt 4, and 1.963 V at ff_hot with it deleted before attempt 4, against 1.963 V without the fault after attempt 4. The worst device there was the lift node's inverter, not a bit switch. With the park deleted from the stress bench's own stimulus, the previous-code window read 1.974 V at ff_cold and 1.963 V at ff_hot, again the same as with it. In a waveform rerun of the faulted convert deck at ff_cold, the P plates left at 0.5 V under a 1.29 V input were pulled within 0.1 V of the input in the first step, before the boost, and the largest gate-to-plate voltage was 1.70 V. In the stress reruns at ff_cold the first step took the gate to VDD within about 0.5 ns, so the source follower has the whole delay of 9 to 12 ns at ff. The single-block run above was made on an earlier cell and was not repeated. We kept the park then, because it gives every tracking phase the same starting plates, and the planted fault stayed in as a listed miss. Both were reversed when the park's own kick was found (below, "The park dropped").
 
 **Solver tolerance of the front-end figures.** `make convergence` ran thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold, with the bench drivers through 500 ohm and a 20 ns maximum step (schematic bootswitch of attempt 4, extracted cmswitch). thd read -110.2, -111.8 and -110.2 dBc at tt and -80.7, -80.5 and -80.4 dBc at ss_cold. Tracking read 0.0034, 0.0035 and 0.0035 LSB at tt and 0.0017, 0.0022 and 0.0022 LSB at ss_cold. Against the 1e-5 runs, the default tolerance moves thd by 0.04 dB at tt and 0.28 dB at ss_cold, and tracking by at most 0.0005 LSB, so thd and track stay at 1e-3 in CI. The 1e-4 reading at tt lies 1.6 dB below both others, at -112 dBc, which is the record's numerical floor rather than the circuit's distortion. The 1e-5 thd runs took 22 to 24 minutes each with the machine shared, against 9 to 10 for 1e-3.
 
@@ -65,7 +65,7 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 Tracking and the eight codes hold at every crossing.
 
 - At ss_cold_hv the stress bench read 1.992 V on the MSB switch's own gate-source voltage, in the window of full-scale input edges. Slow devices at the high supply give the largest boost, and the bottom-plate input devices, narrowed in attempt 3, let the boost capacitor lag a falling input edge. On a copy of the deck, widening both devices back to 1 and 2 um read 1.970 V, and widening the NMOS alone read the same, while the ff_hot deck with both wide read 1.941 V and the ff_cold deck 1.962 V. The NMOS is now 1 um (the PMOS stays at 1 um), and ss_cold_hv reads 1.970 V.
-- At ff_cold_highrc the convert bench still reads 1.987 V, across the N-side DAC driver NMOS of bit 3 between its gate (held at ground) and its plate. A waveform rerun shows the plate of bit 3, parked at VREFP through its minimum-size PMOS driver, kicked to 1.986 V in 0.2 ns at the park in c15: the other plates of that side step from VREFN to VREFP together while the top plate still floats, and the top plate's step couples into the weakly held small plate. With high-capacitance passives the step is largest. Stronger drivers on the small bits, or parking the plates after trk_cm has closed, is the next step. The case stands on the pending list.
+- At ff_cold_highrc the convert bench still reads 1.987 V, across the N-side DAC driver NMOS of bit 3 between its gate (held at ground) and its plate. A waveform rerun shows the plate of bit 3, parked at VREFP through its minimum-size PMOS driver, kicked to 1.986 V in 0.2 ns at the park in c15: the other plates of that side step from VREFN to VREFP together while the top plate still floats, and the top plate's step couples into the weakly held small plate. With high-capacitance passives the step is largest. Stronger drivers on the small bits, or parking the plates after trk_cm has closed, was the next step. The park was dropped instead (below, "The park dropped").
 
 **Layout rebuilt within the same second.** After two quick edits of a layout script, make saw the GDS as newer than the script, since both had the same second, and kept the old GDS, so one DRC report described the previous layout. `make -B` rebuilt it.
 
@@ -95,7 +95,7 @@ The model (model/rhosa_core.sv) is the analog core's charge equation around the 
 | Comparator noise | benches/comparator_noise.sp | input-referred rms from .noise, an estimate, applied each decision from the seeded generator |
 | Hold error | benches/model_frontend.sp | polynomial in the input x and its slope s: 1, x, s, x^2, xs, x^3, x^2 s |
 
-- **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 10 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.007 LSB in the convert bench's nominal runs, and 0.003 to 0.022 LSB over the 40 mismatch runs of the sign-off, with 12 conversions (commit 00d51c2) and with 10 (commit f0a3c26) alike.
+- **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 10 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from the code left by the one before, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.007 LSB in the convert bench's nominal runs, and 0.003 to 0.022 LSB over the 40 mismatch runs of the sign-off, with 12 conversions (commit 00d51c2) and with 10 (commit f0a3c26) alike.
 - **Ten conversions, not twelve.** The front-end deck is 80 % of a model run (62 s of 78 s alone, nominal ss_cold), and each conversion adds the same share, so it was cut from 12 to 10 conversions, which the fit's nine-point minimum still clears. Fitted to the first 10 of the 12 held samples of the sign-off run of commit 00d51c2, the front-end THD at the eight ss_cold samples moved by 0.2 to 0.6 dB and the residual stayed at 0.006 to 0.007 LSB, and the two samples left out were met to within 0.005 to 0.012 LSB. With nine the THD moved by up to 1.5 dB. The nominal ss_cold run with ten conversions reads -80.89 dBc (below).
 - **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`) with 12 conversions, and -80.89 dBc with 10 (commit f0a3c26), against -80.42 dBc from the thd bench at ss_cold with both front-end blocks extracted (sign-off run of commit 8889bbf). At tt it gave -99.0 dBc with 12 conversions and -100.0 dBc with 10, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
 - **No settling term.** The convert bench measures the DAC residue at every comparator edge on the transistors, and it stays under 0.006 LSB at every corner, so the model settles the plates at once.
@@ -115,7 +115,7 @@ The slip that now stands for this fault is in the DAC generator. Its array loop 
 
 ## Logic bench
 
-- The RTL drops dac_en at the rising edge of c0, the edge that raises trk_in, and not half a cycle earlier; dac_en must stay high through the low half of c15 to hold the park. trk_in and dac_en never overlap for longer than zero time in either run, and in the core each side's trk is trk_in and not dac_en.
+- The RTL drops dac_en at the rising edge of c0, the edge that raises trk_in, and not half a cycle earlier; dac_en must stay high through the low half of c15 to hold the last trial while trk_cm ties the top plates to vcm. trk_in and dac_en never overlap for longer than zero time in either run, and in the core each side's trk is trk_in and not dac_en.
 - If reset is asserted while clk_cmp is high, the kit clock gate's latch holds its enable and the pulse runs on until the clock falls. The logic bench allows that one pulse, and requires clk_cmp low from the next falling edge.
 
 ## OpenROAD flow
@@ -136,13 +136,13 @@ The machine was not slower so much as shared. Copies of the model bench's front-
 
 **FFT record's title line.** scripts/fft.tcl writes a title line above the codes, and the datasheet script's reader stopped on it. The reader now skips comment lines and requires 128 codes.
 
-**Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. It stands with that case on the pending list.
+**Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. The park was dropped instead (below, "The park dropped").
 
 ## Sign-off run time
 
 The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, and the landed main took 62 min and 307 run-minutes on a faster machine. Two things set that length. The faults on the sndr row reran 40 model runs each, a few at a time, after every row had finished, and each deck spent most of its time points at the control edges. The figures below are from `signoff sim` runs of one bench at one corner, or from plain ngspice reruns of the decks it left, on this machine with other runs beside them, so every time is compared with a run of the unchanged deck under the same load.
 
-**Faults aimed at one-corner rows.** Both model faults now aim at sndr_typical, one model run each (above, "Both model faults aimed at one run"). inverted_trk_stress aims at the own row device_stress_typical, the stress bench at tt, since design review R3 asks for its failure at tt. A patched copy run with `signoff sim signoff/rhosa.toml stress --corner tt` printed no stress figure (every boosted gate stayed 0.5 to 1.3 V below its input), in 2.7 min. inverted_trk_track still reruns the tracking row at every corner, because the track bench is short. no_park_stress reruns the convert bench at ff_cold and ff_hot, as before.
+**Faults aimed at one-corner rows.** Both model faults now aim at sndr_typical, one model run each (above, "Both model faults aimed at one run"). inverted_trk_stress aims at the own row device_stress_typical, the stress bench at tt, since design review R3 asks for its failure at tt. A patched copy run with `signoff sim signoff/rhosa.toml stress --corner tt` printed no stress figure (every boosted gate stayed 0.5 to 1.3 V below its input), in 2.7 min. inverted_trk_track still reruns the tracking row at every corner, because the track bench is short. no_park_stress reran the convert bench at ff_cold and ff_hot, and was retired with the park.
 
 **Where a front-end run's time goes.** In a thd deck at tt cut to 18 conversions, rerun with `rusage all`, about 200 of the 245 accepted time points of each conversion lie within 20 to 40 ns of its five control events (c0 58, c4 24, c4.5 50, c5 35, c15.5 34). After each breakpoint the step restarts at 0.1 ns, falls to about 6 ps at the end of the 1 ns edge, and grows back while the buffers and the bootswitch settle. The ramp and the idle cycles before the first sample hold 0.5 % of the points, so shortening the stimulus pays little there. Device evaluation took 48 of 68 s and the matrix 14 s. The model bench's front-end deck showed the same pattern, about 225 points a conversion with fewer than 20 in the quiet stretches.
 
@@ -154,7 +154,7 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 
 **Shorter model runs.** A nominal model run at tt took 37.7 s (`signoff sim signoff/rhosa.toml model --corner tt --samples 0`): the fit deck 25.2 s, the offset search 4.2 s, the noise bench 2.0 s, the DAC bench 1.8 s and the model itself 0.55 s.
 - The fit deck's ramp is 0.25 us with four idle cycles, in place of 1 us and eight. The boost capacitors are at 1.710 V at every c0 at ss_cold, and the first conversion's gate at c3.9 is unchanged at 2.6927 V.
-- The fit deck ends one cycle after its last read, ahead of the last park, and uses KLU (above).
+- The fit deck ends one cycle after its last read, ahead of the last trk_cm rise, and uses KLU (above).
 - The offset search tries an end of its bracket only when the halvings never left it. The 40 corner and sample runs gave the same offsets, and a copy with a 60 mV offset of either sign still stops with the bracket error.
 - The noise bench's timing copy stops at 85 ns, since the latest end of integration was 75.6 ns (ss_cold). Every printed figure is unchanged at the five corners.
 - The DAC weights come from one AC run a side: the arrays and their loads are a reciprocal network, so a unit AC current into the top plate draws from each bottom plate's source that plate's weight. The weights are unchanged at tt, at ss_cold nominal and samples 1 and 2, and with the cdac_extra_unit patch.
