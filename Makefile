@@ -16,7 +16,7 @@ DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim synth generated layout layout-png plots convert test crossings convergence flow fft powerup clean
+.PHONY: all cosim synth generated layout layout-png plots convert test crossings convergence flow fft powerup reference clean
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc \
@@ -55,9 +55,10 @@ flow:
 	tclsh scripts/flow.tcl
 
 # Stress, track and convert at the crossings of the supply, process and
-# passive corners, outside CI (about an hour of CPU)
+# passive corners, outside CI (about an hour of CPU), JOBS runs at a time
+JOBS ?= 8
 crossings: all
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(JOBS)
 
 # The whole converter's FFT at tt in PARTS parallel runs of CONVERSIONS, outside CI
 PARTS ?= 8
@@ -68,6 +69,11 @@ fft: all
 # Power-up with the references and vcm ahead of vdda (design review R4), outside CI
 powerup: all
 	tclsh scripts/powerup.tcl
+
+# The convert bench at tt with the references through 50 and 200 ohm, as from
+# an on-chip buffer (design review P6), outside CI
+reference: all
+	tclsh scripts/reference.tcl 50 200
 
 # GENERATED SOURCES
 # Committed beside their generators; CI rebuilds them and checks that

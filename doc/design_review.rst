@@ -4,9 +4,9 @@ Design review
 The plan was reviewed twice before the first transistors were drawn. The first
 round found R1 to R7, the second round the cases S1 to S4. The landed
 converter was reviewed once more by reading its netlists, benches and logic,
-which found L1 to L6. Each finding is
-listed with its failing case, its severity, the fix and the test or run that
-covers it.
+which found L1 to L6, and the finished specification was reviewed with runs
+of its own, which found P1 to P6. Each finding is listed with its failing
+case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +24,15 @@ covers it.
      - blocker
      - Two-step turn-on in the bootswitch: the gate goes to VDD first and the
        boost follows after an internal delay of at least three plate time
-       constants. With plate parking (S4) every tracking phase now starts
-       from VREFP.
+       constants. The plates stay at the previous code until c0 (P1).
      - stress bench, previous codes 256, 511, 512 and 767 each followed by
        +FS, -FS and mid-scale, every corner.
    * - R2
      - Reset leaves the bottom plates floating near 0 V, so the first boost
        after power-up overstresses the bit switches.
      - major
-     - In reset dac_en is high and every plate is parked on VREFP; the first
-       cycle after reset is c15.
+     - In reset dac_en is high with code 0, so every plate is held at a
+       reference; the first cycle after reset is c15.
      - stress bench, first sample at +FS and -FS after the supply ramp and
        reset; the logic bench checks the outputs' reset values at every
        assertion and counts unknown outputs after reset on the RTL and the
@@ -121,12 +120,14 @@ covers it.
      - With its gate at VDD a bit switch is a source follower and cannot
        bring a low plate up to a high input before the boost.
      - major
-     - After bit 0 is taken in c15, trk_cm closes and every bottom plate is
-       driven to VREFP until c0; reset parks the plates the same way.
+     - First fixed by parking every plate on VREFP after bit 0. The
+       rebuilt delay cell of the bootswitch gives the follower 9 to 12 ns at
+       ff before the boost, and the park was dropped (P1).
      - Own row stress_previous_code: the stress bench over the window of
        previous codes 256, 511, 512 and 767 followed by +FS, -FS and
-       mid-scale, every corner. Met since the delay cell was rebuilt. See L1
-       for the same case with the logic's own park.
+       mid-scale, every corner, now starting from the previous code's plates
+       as the logic leaves them. Met since the delay cell was rebuilt. See L1
+       for the same case driven by the logic.
    * - L1
      - The front-end stimulus parks the plates itself, so deleting the park
        from the logic passes every analog row.
@@ -136,10 +137,11 @@ covers it.
        own row stress_logic_sequence holds it to 1.98 V at both fast
        corners. Its eight conversions alternate between the ends of the
        range, so every one starts from plates of the opposite code.
-     - Own row stress_logic_sequence and the planted fault no_park. The fault
-       is not caught, and stays in as a listed miss: with the rebuilt
-       bootswitch the plates reach the input in the first step, and the
-       stress reads the same with and without the park (design notes).
+     - Own row stress_logic_sequence, now at every corner. The planted fault
+       no_park was never caught, because with the rebuilt bootswitch the
+       plates reach the input in the first step. It was retired when the
+       park itself was dropped (P1), since the part it deleted no longer
+       exists.
    * - L2
      - thd, track and stress ran at the default tolerance, coarser than the
        figures they judge.
@@ -176,3 +178,18 @@ covers it.
      - make crossings runs stress, track and convert at four crossing
        corners, outside CI.
      - make crossings, results in the design notes, failures too.
+   * - P1
+     - The park at c15 moves every plate to VREFP on one edge while the top
+       plates float. The top plate's kick carries the held plate of bit 3
+       to 1.982 V at ss_cold and 1.987 V at the ff_cold crossing with high
+       passives, and the park takes about 7.6 pC from VREFP a conversion.
+     - major
+     - The park is dropped. The plates keep the last trial code while
+       trk_cm ties the top plates to vcm, and reset drives code 0. The
+       front-end benches' stimulus follows the same sequence.
+     - Own row stress_logic_sequence at every corner (convert bench, 1.822
+       V at ss_cold); make crossings; the power bench at tt, 9.01 uA from
+       VREFP against 15.96 uA with the park (design notes, "The park
+       dropped"). The logic and reset benches check that the plates hold
+       the last trial through c15's low half and c0's high half, and code 0
+       in reset.

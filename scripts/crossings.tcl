@@ -9,8 +9,13 @@ set folder build/crossings
 file mkdir $folder
 
 # BENCHES
-# One signoff sim for the three benches at every corner of the configuration
-set status [catch {exec signoff sim $config stress track convert >& $folder/runs.log}]
+# One signoff sim for the three benches at every corner of the configuration,
+# JOBS runs at a time (the first argument, every core if not given)
+set jobs {}
+if {$argc} {
+    set jobs [list -j [lindex $argv 0]]
+}
+set status [catch {exec signoff sim $config stress track convert {*}$jobs >& $folder/runs.log}]
 set channel [open $folder/runs.log r]
 set lines [split [read $channel] \n]
 close $channel

@@ -92,7 +92,7 @@ The tests (spectrum, linearity and model code, the logic bench's reader, logic s
 
     make test
 
-Both need `make all` first, which builds the co-simulation library, the gate-level netlist of the logic, the generated sources and the two layouts. The datasheet is doc/datasheet.md.
+Each builds what it needs first on a fresh clone: `make convert` runs `make all` (the co-simulation library, the gate-level netlist of the logic, the generated sources and the two layouts), and `make test` the gate-level netlist that the reset tests read. The datasheet is doc/datasheet.md.
 
 ## Sign-off
 

@@ -50,8 +50,8 @@ A conversion takes sixteen cycles of the 62.5 ns clock. The input is tracked for
 | c4 | trk_cm falls, the top plates float: sampling instant | trk_in falls, the bottom plates float |
 | c5 | dac_en rises with the trial code 1000000000 | |
 | c6 to c15 | clk_cmp fires the comparator for bits 9 down to 0 | the logic takes cmp, keeps or clears the bit, sets the next trial |
-| c15 | | bit 0 is taken; trk_cm rises and every bottom plate is parked on vrefp until c0 |
-| reset | trk_cm high, trk_in and clk_cmp low, dac_en high, plates parked | the first cycle after release is c15 |
+| c15 | | bit 0 is taken; trk_cm rises, and the plates keep the last trial code until c0 |
+| reset | trk_cm high, trk_in and clk_cmp low, dac_en high with code 0 | the first cycle after release is c15 |
 
 The common-mode switch opens half a cycle before the input switches, so the sampled charge is fixed by a switch whose terminals sit at a constant voltage. cmp high (outp, top_p above top_n) means that the trial code is too high, and the bit is cleared.
 
@@ -79,22 +79,22 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Comparator decision time | 0.2 mV differential input, ten decisions a conversion | 3.65 ns | ss_cold | schematic | sign-off |
 | Device stress | any two terminals of a front-end switch device, the design review's cases | 1.963 V | ff_cold | extracted | sign-off |
 | Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.965 V | ff_cold (1.982 V at ss_cold, where the specification does not check it) | extracted | sign-off |
-| Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.8 uA | tt | extracted | sign-off |
-| Reference current | into vrefp, as above | 16.0 uA | tt | extracted | sign-off |
+| Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.9 uA | tt | extracted | power bench, commit 79039df |
+| Reference current | into vrefp, as above | 9.0 uA | tt | extracted | power bench, commit 79039df |
 
 "Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 808c7d6 on 2026-12-26. Its circuits are those of the earlier sign-off of commit f0a3c26, and its benches run with the faster solver settings and shorter starts of the README's run-time section. The worst model figures, the codes, the stress and the currents read as in that run. The front-end THD moved by 0.05 dB at ss_cold, and the settling residue no longer reads its last conversion at a rounded instant, which gave 0.0056 LSB at ff_cold before. The residue is read 0.1 ns before each comparator edge, and at ss_hot 2 ns before the edge it reads 0.0046 LSB at worst (design notes, "Sign-off run time"). "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
 
 ## Power and figure of merit
 
-The power bench converts a full-scale sine at 1 MS/s on the whole converter at tt, with the logic as the kit's cells at transistor level, and averages the currents over four conversions (sign-off run above, extracted front end).
+The power bench converts a full-scale sine at 1 MS/s on the whole converter at tt, with the logic as the kit's cells at transistor level, and averages the currents over four conversions (`signoff sim signoff/rhosa.toml power --corner tt` on commit 79039df, extracted front end).
 
 | Supply | Current (uA) | Power (uW) |
 |---|---|---|
-| vdda (comparator, bootswitches, DAC drivers, kit buffers) | 8.7 | 15.7 |
-| vddd (control logic) | 10.1 | 18.2 |
-| vrefp, delivered against vrefn | 16.0 | 12.8 |
+| vdda (comparator, bootswitches, DAC drivers, kit buffers) | 9.1 | 16.4 |
+| vddd (control logic) | 9.8 | 17.6 |
+| vrefp, delivered against vrefn | 9.0 | 7.2 |
 
-The supply power is 33.8 uW at 1.80 V, and 46.6 uW with the reference's. With the ENOB of the transistor FFT at tt (9.97 bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is 33.6 fJ per conversion step on the supply power and 46.3 fJ with the reference. The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
+A conversion takes 34.0 pJ from the supplies at 1.80 V, and 41.2 pJ with the reference's. With the ENOB of the transistor FFT at tt (9.97 bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is 33.9 fJ per conversion step on the supply power and 41.1 fJ with the reference. That FFT was run with the plates still parked on vrefp at c15, and it was not repeated after the park was dropped. The park took 7.0 uA of the reference current (16.0 uA in the sign-off run of commit 808c7d6), and its removal left the supply current where it was (18.8 uA then). The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
 
 ## Comparator offset and noise
 

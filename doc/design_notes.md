@@ -138,6 +138,33 @@ The machine was not slower so much as shared. Copies of the model bench's front-
 
 **Logic-driven stress at ss_cold.** In the sign-off run of commit 8889bbf the convert bench read 1.982 V at ss_cold and 1.972 V at tt, which the specification's stress row (fast corners only) does not judge. Both are on the N-side driver NMOS of bit 3, the device of the 1.987 V crossing. A rerun of the ss_cold convert deck with the plate, the driver's gate and the top plate saved (1.9816 V, against 1.9820 V in the sign-off) shows the same event at the park at 4.657 us. trk_cm rises as the N-side plates step from vrefn to vrefp, the still floating top_n is kicked from 0.90 V to 1.65 V, and it carries the plate of bit 3, held at vrefp by its minimum-size PMOS, to 1.98 V for about 0.2 ns against the NMOS gate at ground. The fix is the one given for the crossing: park the plates after the common-mode switch has closed, or strengthen the small bits' drivers. The park was dropped instead (below, "The park dropped").
 
+## The park dropped
+
+The park (every plate to vrefp at the falling edge of c15, with trk_cm rising on the same edge) was the cause of the logic-driven stress at ss_cold and of the 1.987 V crossing above. The common-mode switch, about 741 ohm against 9.5 pF, cannot hold a floating top plate through a 0.2 ns plate step, so top_n jumped from 0.90 to 1.65 V and carried the weakly held plate of bit 3 above vrefp. The park also took about 7.6 pC from vrefp a conversion (1023 units of 9.3 fF through 0.8 V). Since the delay cell was rebuilt, it protected nothing (above, "The park is no longer load-bearing").
+
+Two mends were weighed.
+
+- Drop the park. The plates keep the last trial code while trk_cm ties the top plates to vcm, and reset drives code 0. Nothing moves the plates until the input switches take them at c0, so the top plates see only the residue of the last decision.
+- Park later and slower. Move the plates only once trk_cm has held the top plates, with edges slower than the switch's 7 ns time constant. That needs another half cycle or ramped drivers, and it draws the same charge from vrefp, because every plate still ends at vrefp. It was not built.
+
+We dropped the park. Every figure below is from `signoff sim signoff/rhosa.toml BENCH --corner C --samples 0` on commit 79039df (extracted front end, other blocks as netlists), against the sign-off run of commit 808c7d6 with the park.
+
+| Figure | With the park | Without |
+|---|---|---|
+| convert bench stress, tt | 1.972 V | 1.868 V |
+| convert bench stress, ss_cold | 1.982 V | 1.822 V |
+| convert bench stress, ss_hot | not recorded | 1.767 V |
+| convert bench stress, ff_cold | 1.965 V | 1.965 V |
+| convert bench stress, ff_hot | 1.950 V | 1.942 V |
+| stress bench, every window, ff_cold | 1.963 V | 1.963 V |
+| tracking error, ss_cold | 0.0019 LSB | 0.0054 LSB |
+| supply current, tt | 18.77 uA | 18.88 uA |
+| vrefp current, tt | 15.96 uA | 9.01 uA |
+
+The eight codes are exact and agree with the model at all five corners. At ss_cold the worst device is now the bootswitch's gate cascode (1.822 V), and at ff_cold the bottom-plate PMOS of the bootswitch, as before. A rerun of the ss_cold convert deck with the top plates, the plates of bit 3 and the trk_cm buffer saved shows top_p and top_n between 0.898 and 0.904 V through every trk_cm rise after c15, and both plates of bit 3 at their references. The tracking error grew because the track bench now tracks a full-scale input from the opposite code's plates, where the park had left the P plates at vrefp under a +FS input. Its worst case, +FS after code 0, settles to 8.4 uV of the 2 us sample in 250 ns.
+
+The stimulus of the front-end benches (scripts/stimulus.tcl) now follows the same sequence, so the previous-code windows of the stress and track benches start from the previous code. The planted fault no_park was retired with the part it tested.
+
 ## Sign-off run time
 
 The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, and the landed main took 62 min and 307 run-minutes on a faster machine. Two things set that length. The faults on the sndr row reran 40 model runs each, a few at a time, after every row had finished, and each deck spent most of its time points at the control edges. The figures below are from `signoff sim` runs of one bench at one corner, or from plain ngspice reruns of the decks it left, on this machine with other runs beside them, so every time is compared with a run of the unchanged deck under the same load.
