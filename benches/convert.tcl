@@ -19,7 +19,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     }
 }
 set work $env(SIGNOFF_DIR)
-set codes {12 1011 150 873 300 723 450 573}
+set codes $model::dc_codes
 
 # TRANSISTORS
 if {[catch {model::simulate benches/convert.sp [file join $work transistors] \
@@ -43,19 +43,8 @@ if {[catch {model::characterise [file join $work blocks] $env(SIGNOFF_HEADER) $e
     fail $result
 }
 lassign $result parameters residual_lsb
-dict set parameters noise 0.0
-dict set parameters sampling_noise 0.0
-set levels [file join $work levels.txt]
-set channel [open $levels w]
-foreach code $codes {
-    puts $channel [format %.9g [expr {($code - 511.5) * $model::lsb}]]
-}
-close $channel
-if {[catch {model::convert [file join $work model] $parameters +dc=$levels} model_codes]} {
+if {[catch {model::convert_dc [file join $work model] $parameters} model_codes]} {
     fail $model_codes
-}
-if {[llength $model_codes] != [llength $codes]} {
-    fail "the model gave [llength $model_codes] codes for [llength $codes] inputs"
 }
 
 # AGREEMENT

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide model 1.0
 
 namespace eval model {
-    namespace export characterise convert hold_error fit
+    namespace export characterise convert convert_dc hold_error fit
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -12,6 +12,9 @@ namespace eval model {
 
     variable boltzmann 1.380649e-23
     variable lsb [expr {1.6 / 1024}]
+
+    # The eight DC inputs of the code rows, each at its code's centre
+    variable dc_codes {12 1011 150 873 300 723 450 573}
 }
 
 # DECKS
@@ -359,6 +362,27 @@ proc model::convert {folder parameters args} {
         error "model: [llength $values] codes written, $count reported"
     }
     return [lmap value $values {expr {int($value)}}]
+}
+
+# The DC inputs at their code centres, with the model's noise off, so the
+# codes show the static error alone. Returns the model's codes.
+proc model::convert_dc {folder parameters} {
+    variable lsb
+    variable dc_codes
+    dict set parameters noise 0.0
+    dict set parameters sampling_noise 0.0
+    file mkdir $folder
+    set levels [file join $folder levels.txt]
+    set text {}
+    foreach code $dc_codes {
+        append text [format %.9g [expr {($code - 511.5) * $lsb}]]\n
+    }
+    write_file $levels $text
+    set codes [convert $folder $parameters +dc=$levels]
+    if {[llength $codes] != [llength $dc_codes]} {
+        error "model: [llength $codes] codes for [llength $dc_codes] DC inputs"
+    }
+    return $codes
 }
 
 # Front-end THD of the fitted hold error alone, 1.5 Vppd at 63/128 of fs
