@@ -185,5 +185,18 @@ test model-5.4 {an unknown parameter stops the model} -body {
     model::convert [file join $work unknown] [dict replace [dict remove [ideal_core] hold_6] hold_7 0] +dc=[levels_file {12}]
 } -returnCodes error -match glob -result {*unknown parameter hold_7*}
 
+test model-5.5 {the code rows' DC inputs give their own codes on the ideal model} -body {
+    model::convert_dc [file join $work dc_ideal] [ideal_core]
+} -result {12 1011 150 873 300 723 450 573}
+
+test model-5.6 {the DC conversion runs with the noise off} -body {
+    # 3 mV of comparator noise would move codes half an LSB from a threshold
+    set core [ideal_core]
+    dict set core noise 3e-3
+    dict set core sampling_noise 3e-3
+    dict set core offset [expr {-3 * 1.6 / 1024}]
+    model::convert_dc [file join $work dc_noise] $core
+} -result {9 1008 147 870 297 720 447 570}
+
 file delete -force $work
 cleanupTests
