@@ -53,6 +53,18 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 
 **Comparator offset and noise.** Over eight mismatch samples the comparator's offset has a sigma of 4.9 to 6.8 mV with a worst sample of 11.9 mV (ff_hot), so the 15 mV limit holds about 2.5 sigma. Its noise estimate is dominated by the input pair's flicker noise below about 50 MHz, so it depends on the 1 kHz lower edge of the band. The cdac settling bench loads its top plate with an inverted NMOS of about 32 fF, more than the comparator's 8.9 fF in reset, so its residue is pessimistic.
 
+**Where the comparator's offset comes from.** We reran the offset bench's decks of the eight tt samples (`signoff sim signoff/rhosa.toml comparator_offset --corner tt --samples 8`, schematic comparator, commit c31a748) with plain ngspice, with the mismatch of one group of devices left on at a time. The kit's device subcircuits divide only their mismatch term by the instance parameter `mult`, so `mult=1e12` mutes a device while it still draws its random value, and every other device keeps the sample's draw. The bench's MIM plates and kit cells were muted with the comparator's devices.
+
+| Group | Devices | Sigma (mV) | Largest (mV) |
+|---|---|---|---|
+| Input pair | xinp, xinn, 8/0.5 um | 3.25 | 6.19 (sample 3) |
+| Regeneration pair | xregp, xregn, 1/0.15 um | 4.00 | -6.82 (sample 1) |
+| Loads | xloadp, xloadn, 1/0.15 um | 0.02 | within the search's 39 uV |
+| The rest | tail, integration capacitors, reset devices, buffers, SR latch, bench | 0.08 | -0.14 (sample 6) |
+| All devices | | 5.77 | -10.14 (sample 7) |
+
+The sigma is over the eight samples, as in the comparator_offset_sigma row. On every sample the four shares add up to the full offset within 40 uV. An operating point of each sample's deck gives the threshold differences behind the shares. The input pair's share equals its own threshold difference, and the regeneration pair's share is 0.118 of its threshold difference on every sample (-57.6 mV gives -6.82 mV on sample 1). The loads' threshold differences of up to 29 mV move nothing, and three times that mismatch on sample 1 still read zero, because the loads conduct only after the regeneration pair has decided. From the kit's threshold mismatch the input pair's difference has a sigma of 2.7 mV and the regeneration pair's 29 mV, or 3.4 mV at the input, so the offset's sigma over many samples is near 4.3 mV, and the eight fixed samples read high. The same split of the ff_hot decks (`signoff sim signoff/rhosa.toml comparator_offset --corner ff_hot --samples 8`) reads 3.23 mV for the input pair, 5.23 mV for the regeneration pair, 0.02 mV for the loads and 0.11 mV for the rest, against 6.84 mV in all. The input pair's share hardly moves between corners, so the regeneration pair's share is what makes the offset differ from corner to corner, and its area is the larger lever on the offset.
+
 **Crossing runs.** `make crossings` ran stress, track and convert with both front-end blocks extracted at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc). The first run, on commit 473982d, found two misses of the specification's 1.98 V. One was mended and the run was repeated on commit 3da7387:
 
 | Crossing | stress worst_v (V) | track error (LSB) | convert error (LSB) | convert residue (LSB) | convert stress (V) |
