@@ -72,6 +72,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.5 dBc | ss_cold (tt -111.1) | extracted | sign-off |
 | Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0034 LSB | tt | extracted | sign-off |
 | Code error, eight DC inputs | untrimmed, nominal devices | 0 LSB | every corner | extracted | sign-off |
+| Code error, eight DC inputs, mismatch samples | untrimmed, model noise off, 8 mismatch samples a corner | 8 LSB | ff_hot, sample 7 (tt 7, ss_cold 6, ss_hot 7, ff_cold 6) | model | model bench, commit c31a748 |
 | Settling residue | as above | 0.0047 LSB | ss_hot | extracted | sign-off |
 | Model against transistors | the eight DC codes, nominal devices, model noise off | 0 LSB | every corner | model and extracted | sign-off |
 | DAC DNL | small-signal bit weights, 8 mismatch samples a corner | 0.123 LSB | ff_cold, sample 6 | schematic | sign-off |
@@ -98,17 +99,19 @@ A conversion takes 34.0 pJ from the supplies at 1.80 V, and 41.2 pJ with the ref
 
 ## Comparator offset and noise
 
-The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic, sign-off run of commit 808c7d6, the same offsets as that of commit f0a3c26). signoff gives the mean and sigma at tt; those of the other corners were computed from the same runs' offsets, which the model bench printed.
+The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (schematic, sign-off run of commit 808c7d6, the same offsets as that of commit f0a3c26). The mean and sigma at tt are those of the comparator_offset_mean and comparator_offset_sigma rows. Those of the other corners were computed from the same runs' offsets, which the model bench printed. One LSB is 1.5625 mV.
 
-| Corner | Mean (mV) | Sigma (mV) | Worst (mV) |
-|---|---|---|---|
-| tt | -0.99 | 5.77 | 10.1 |
-| ss_cold | -0.79 | 4.92 | 8.7 |
-| ss_hot | -1.05 | 6.17 | 10.8 |
-| ff_cold | -0.93 | 5.51 | 9.7 |
-| ff_hot | -1.18 | 6.84 | 11.9 |
+| Corner | Mean (mV) | Mean (LSB) | Sigma (mV) | Sigma (LSB) | Worst (mV) | Worst (LSB) |
+|---|---|---|---|---|---|---|
+| tt | -0.99 | -0.63 | 5.77 | 3.69 | -10.14 | -6.49 |
+| ss_cold | -0.79 | -0.51 | 4.92 | 3.15 | -8.65 | -5.54 |
+| ss_hot | -1.05 | -0.68 | 6.17 | 3.95 | -10.80 | -6.91 |
+| ff_cold | -0.93 | -0.59 | 5.51 | 3.53 | -9.71 | -6.21 |
+| ff_hot | -1.18 | -0.76 | 6.84 | 4.38 | -11.89 | -7.61 |
 
-The offset is common to every code and moves the whole transfer curve, by 7.6 LSB at the worst sample (ff_hot, sample 7), against the project's limit of 15 mV. The input pair is 8 / 0.5 um for that sigma.
+The worst is sample 7 at every corner. The offset is common to every code and moves the whole transfer curve, and RHOSA has no offset calibration, so a part's DC codes carry it untrimmed. At tt the regeneration pair gives 4.00 mV of the offset's sigma and the input pair 3.25 mV, while the loads and every other device add under 0.1 mV (design notes, "Where the comparator's offset comes from").
+
+The code rows (dc_codes, dc_codes_typical and model_agreement) convert their eight DC inputs on nominal devices, whose offset is 0.02 mV, so they show nothing of the offset. The stretch row dc_codes_mismatch converts the same eight inputs in the real-number model on the sndr row's 8 mismatch samples a corner, with each sample's offset, bit weights and hold error, and the model's noise off. Its worst code error is 7 LSB at tt, 6 at ss_cold, 7 at ss_hot, 6 at ff_cold and 8 at ff_hot (sample 7 each time), against its 2 LSB, and 4 or 5 of the 8 samples a corner are more than 2 LSB off (`signoff sim signoff/rhosa.toml model --samples 8` at each corner, commit c31a748).
 
 The noise is an estimate from .noise (schematic), because ngspice has no periodic noise analysis and its devices are silent in transient. A free-running copy of the comparator gives the integration time T and the voltage of its integration nodes halfway through it. A second copy is held at that point with its clock high, so that the input pair carries its integration current, and the input-referred noise of the difference of the drain currents is integrated from 1 kHz to 1/(2T), the equivalent bandwidth of the integration window. It reads 0.206 mV rms at tt and 0.276 mV rms at ff_hot, the worst corner, against the project's limit of 0.5 mV. The model applies it from a seeded Gaussian generator at every decision, with the kT/C noise of the sampled plates beside it.
 

@@ -79,6 +79,17 @@ Tracking and the eight codes hold at every crossing.
 - At ss_cold_hv the stress bench read 1.992 V on the MSB switch's own gate-source voltage, in the window of full-scale input edges. Slow devices at the high supply give the largest boost, and the bottom-plate input devices, narrowed in attempt 3, let the boost capacitor lag a falling input edge. On a copy of the deck, widening both devices back to 1 and 2 um read 1.970 V, and widening the NMOS alone read the same, while the ff_hot deck with both wide read 1.941 V and the ff_cold deck 1.962 V. The NMOS is now 1 um (the PMOS stays at 1 um), and ss_cold_hv reads 1.970 V.
 - At ff_cold_highrc the convert bench still reads 1.987 V, across the N-side DAC driver NMOS of bit 3 between its gate (held at ground) and its plate. A waveform rerun shows the plate of bit 3, parked at VREFP through its minimum-size PMOS driver, kicked to 1.986 V in 0.2 ns at the park in c15: the other plates of that side step from VREFN to VREFP together while the top plate still floats, and the top plate's step couples into the weakly held small plate. With high-capacitance passives the step is largest. Stronger drivers on the small bits, or parking the plates after trk_cm has closed, was the next step. The park was dropped instead (below, "The park dropped").
 
+With the park dropped, `make crossings JOBS=3` on commit 79039df (17 min on eight cores shared with other runs) read every crossing at or below the specification's 1.98 V:
+
+| Crossing | stress worst_v (V) | track error (LSB) | convert error (LSB) | convert residue (LSB) | convert stress (V) |
+|---|---|---|---|---|---|
+| ss_cold_hv | 1.973 | 0.0024 | 0 | 0.0024 | 1.973 |
+| ff_hot_lv | 1.757 | 0.0027 | 0 | 0.0024 | 1.758 |
+| ss_hot_lowrc | 1.765 | 0.0024 | 0 | 0.0046 | 1.766 |
+| ff_cold_highrc | 1.964 | 0.0023 | 0 | 0.0006 | 1.966 |
+
+The largest is 1.973 V at ss_cold_hv, in the stress bench's window of full-scale input edges and on the convert bench, 7 mV inside the limit. The stress bench's figure there rose by 3 mV from 1.970 V, because its stimulus now leaves the previous code on the plates.
+
 **Layout rebuilt within the same second.** After two quick edits of a layout script, make saw the GDS as newer than the script, since both had the same second, and kept the old GDS, so one DRC report described the previous layout. `make -B` rebuilt it.
 
 **Bench variable names.** ngspice's control language read `$&case_index` inside a vector index as `$&case` followed by `_index`, and the first case-window run of the stress bench gave no window figures. The index variable is now `slot`, with no underscore.
