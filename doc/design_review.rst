@@ -193,3 +193,16 @@ case, its severity, the fix and the test or run that covers it.
        dropped"). The logic and reset benches check that the plates hold
        the last trial through c15's low half and c0's high half, and code 0
        in reset.
+   * - P3
+     - The comparator's offset (sigma 5.77 mV, 3.7 LSB, at tt) moves a real
+       part's DC codes by several LSB, while the code rows run on nominal
+       devices and read 0 LSB.
+     - major
+     - The model bench converts the eight DC inputs of the code rows on every
+       mismatch sample. The offset's sources were measured: the regeneration
+       pair gives 4.00 mV of its sigma at tt, the input pair 3.25 mV and the
+       loads nothing. An offset calibration is a later mode.
+     - Stretch row dc_codes_mismatch, model bench on 8 mismatch samples at
+       every corner: 6 to 8 LSB against 2 LSB, on the pending list with its
+       figure; the split in the design notes ("Where the comparator's offset
+       comes from"); the datasheet states the offset in LSB.

@@ -79,7 +79,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | DAC INL | as DNL | 0.076 LSB | ff_cold, sample 6 | schematic | sign-off |
 | Comparator decision time | 0.2 mV differential input, ten decisions a conversion | 3.65 ns | ss_cold | schematic | sign-off |
 | Device stress | any two terminals of a front-end switch device, the design review's cases | 1.963 V | ff_cold | extracted | sign-off |
-| Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.965 V | ff_cold (1.982 V at ss_cold, where the specification does not check it) | extracted | sign-off |
+| Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.965 V | ff_cold (tt 1.868, ss_cold 1.822, ss_hot 1.767, ff_hot 1.942) | extracted | convert bench, commit 79039df |
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.9 uA | tt | extracted | power bench, commit 79039df |
 | Reference current | into vrefp, as above | 9.0 uA | tt | extracted | power bench, commit 79039df |
 
@@ -135,7 +135,7 @@ The whole converter takes about 0.030 mm2 before the top-level wiring, two third
 - **MIM unit capacitors.** The arrays use the kit's cap_mim_m3_1 rather than metal fringe capacitors. The kit gives the MIM capacitor's matching (0.47 %um) and its corner values, so the array's mismatch and its 7.7 to 11.5 pF range are known before layout, and the capacitor is linear. The smallest unit Magic's generator draws is 2 x 2 um, about 9 fF, which sets the array at 9.5 pF a side at tt. That is well above what kT/C needs, and it costs reference charge, but it keeps the MSB mismatch at about 0.07 LSB sigma.
 - **No dummy charge-cancellation switches.** The input is sampled on the bottom plates, and the top plates are released first by a switch whose terminals sit at vcm for every input. The charge it injects is the same for every sample and both sides, so it shows as a common offset and no distortion, and dummy switches would only add load and mismatch.
 - **The top-plate common-mode switch opens before the input switches.** trk_cm falls at the rising edge of c4 and trk_in half a cycle later, both from the logic's own registers, so the order holds at every corner without a delay chain.
-- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The largest voltage across any two terminals of a front-end device is 1.963 V on the stress bench at ff_cold, which runs the design review's cases, and 1.965 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit at the fast corners. The DAC drivers are not boosted, but one of them comes close. At the other corners, which the specification does not check, the convert bench reads up to 1.982 V at ss_cold (1.972 V at tt), and `make crossings` read 1.987 V at ff, 1.89 V and -40 C with high passives. Each time it is the N-side driver NMOS of bit 3, between its grounded gate and its plate, which is kicked above vrefp when the plates are parked at c15. That case is still open.
+- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The plates keep the previous code until tracking starts, and nothing moves them while the top plates float. The largest voltage across any two terminals of a front-end device is 1.963 V on the stress bench at ff_cold, which runs the design review's cases, and 1.965 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit. `make crossings` read at most 1.973 V at ss, 1.89 V and -40 C with high passives.
 
 ## Power-up
 

@@ -65,6 +65,8 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 
 The sigma is over the eight samples, as in the comparator_offset_sigma row. On every sample the four shares add up to the full offset within 40 uV. An operating point of each sample's deck gives the threshold differences behind the shares. The input pair's share equals its own threshold difference, and the regeneration pair's share is 0.118 of its threshold difference on every sample (-57.6 mV gives -6.82 mV on sample 1). The loads' threshold differences of up to 29 mV move nothing, and three times that mismatch on sample 1 still read zero, because the loads conduct only after the regeneration pair has decided. From the kit's threshold mismatch the input pair's difference has a sigma of 2.7 mV and the regeneration pair's 29 mV, or 3.4 mV at the input, so the offset's sigma over many samples is near 4.3 mV, and the eight fixed samples read high. The same split of the ff_hot decks (`signoff sim signoff/rhosa.toml comparator_offset --corner ff_hot --samples 8`) reads 3.23 mV for the input pair, 5.23 mV for the regeneration pair, 0.02 mV for the loads and 0.11 mV for the rest, against 6.84 mV in all. The input pair's share hardly moves between corners, so the regeneration pair's share is what makes the offset differ from corner to corner, and its area is the larger lever on the offset.
 
+The stretch row dc_codes_mismatch (2 LSB on every sample) is missed by 6 to 8 LSB, and sizing alone cannot reach it. Eight samples at 2 LSB (3.1 mV) need a sigma near 1.2 mV, so the input pair's share must fall from 3.25 to about 0.8 mV and the regeneration pair's from 4.0 to about 0.8 mV. By Pelgrom's law that takes about 16 times the input pair's area and 25 times the regeneration pair's, which multiplies the comparator's input capacitance, its kickback into the top plates and its switching charge by similar factors. An offset calibration of the comparator is the mend, and it is left to a later mode, so the row stands on the pending list with its figure.
+
 **Crossing runs.** `make crossings` ran stress, track and convert with both front-end blocks extracted at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc). The first run, on commit 473982d, found two misses of the specification's 1.98 V. One was mended and the run was repeated on commit 3da7387:
 
 | Crossing | stress worst_v (V) | track error (LSB) | convert error (LSB) | convert residue (LSB) | convert stress (V) |
