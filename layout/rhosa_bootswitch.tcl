@@ -330,6 +330,7 @@ mos nfet_01v8 xo2n 0.42 0.15 8.175 $bot up
 mos pfet_01v8 xo3p 0.84 0.15 9.255 $top down
 mos nfet_01v8 xo3n 0.42 0.15 9.255 $bot up
 mos pfet_01v8 xpass_up 0.42 0.15 10.335 $top down
+mos pfet_01v8 xmid_up 0.42 0.15 17.0 $top down
 mos nfet_01v8 xpass_down 0.42 0.5 10.935 $bot up
 mos nfet_01v8 xpass_load 1 1 12.535 $bot up
 mos nfet_01v8 xdown_r 0.42 0.5 14.15 $bot up
@@ -342,7 +343,7 @@ mos nfet_01v8 xbot_gnd 0.42 0.3 18.205 $bot up
 mos nfet_01v8 xbot_n 1 0.15 19.45 $bot up
 
 foreach {name term} {xo1s L xo1c L xo1c R xo1n L xo2p L xo2n L xo3p L xo3n L
-        xpass_up L xpass_down L xpass_load L xpass_load R xdown_r L xbot_first L
+        xpass_up L xmid_up L xpass_down L xpass_load L xpass_load R xdown_r L xbot_first L
         xbot_first R xbot_gnd L} {
     tie $name $term
 }
@@ -423,7 +424,7 @@ rect nwell $well_left [expr {$on_bar - 0.18}] $well_right [expr {$dev(xpass_top,
 # CHANNEL OF THE LOWER PAIR
 net [track $ch0 0] {3.6 xpass_down.g xbot_first.g}
 net [track $ch0 0] {xbot_p.L xbot_n.L}
-net [track $ch0 1] {xo1p.g xo1n.g xdown.R xcasc.L xcasc.R}
+net [track $ch0 1] {xo1p.g xo1n.g xdown.R xmid_up.R xcasc.L xcasc.R}
 net [track $ch0 2] {xo1c.L xo1s.g}
 net [track $ch0 2] {xo2p.R xo2n.R xo3p.g xo3n.g}
 net [track $ch0 2] {xpass_up.g 13.65}
@@ -432,7 +433,7 @@ net [track $ch0 3] {xo1c.g xo1p.R xo1n.R xo2p.g xo2n.g}
 net [track $ch0 3] {xo3p.R xo3n.R}
 net [track $ch0 3] {12.15 xbot_n.g}
 net [track $ch0 4] {xo1s.R xo1p.L}
-net [track $ch0 4] {12.65 xbot_p.g xbot_gnd.g}
+net [track $ch0 4] {12.65 xmid_up.g xbot_p.g xbot_gnd.g}
 net [track $ch0 5] {xpass_up.R xpass_down.R xpass_load.g xpass_top.g xpass_follow.R}
 net [track $ch0 6] {xpass_up.L xdown_r.g xcasc.g xct.R}
 net [track $ch0 7] {13.15 xdown.g}

@@ -41,8 +41,11 @@ xbot_gnd bottom boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 $ gentle, s
 xbot_first bottom first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ holds the plate while the gate charges from the top plate
 
 * GATE PULL-DOWN
-* The cascode keeps the lower device below vdd while the gate sits near 3 V.
+* The cascode keeps the lower device below vdd while the gate is boosted. Its
+* lower node is held at vdd through the boost, so the cascode sees the gate
+* less vdd, never more than the input.
 xcasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2
+xmid_up mid boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ off in the first step, so the gate charges from the top plate alone
 xdown mid drop down_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ short, so its channel charge cannot pull the gate below ground
 xdown_r down_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ gentle, so pass rises before the gate drags the top plate down
 
