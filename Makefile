@@ -20,7 +20,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tc
 .DELETE_ON_ERROR:
 
 STIMULI  := benches/stress.stim.inc benches/track.stim.inc benches/thd.stim.inc \
-            benches/model_frontend.stim.inc
+            benches/model_frontend.stim.inc benches/over_range.stim.inc
 GENERATED := spice/rhosa_cdac.spice $(STIMULI) benches/stress.probes.inc
 
 all: cosim synth generated layout
