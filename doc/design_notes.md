@@ -37,6 +37,16 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 **Boost ratio of the drawn bootswitch.** The first extraction read a boost of 0.848 VDD at ff_hot against the 0.85 VDD of the timing budget, with 0.872 VDD on the schematic. The wiring of the gate net had already been cut from 12 fF to 4.65 fF by joining the eleven bit switches under one poly bar with no contacts of their own, and each further trim was worth under 0.001 VDD. The boost capacitor went from 13 x 13 um to 14 x 14 um, and the extracted ratio is now 0.865 VDD at ff_hot and 0.878 to 0.904 VDD at the other corners. On the schematic, whose estimated junction areas were dropped at the same time, the stress at ff_cold went from 1.959 V to 1.967 V.
 
 
+**Cascode overstress with a pin at a rail.** With an input pin at vdda (1.89 V at ff) the boosted gate reaches 3.5 V. The gate pull-down's cascode (xcasc), whose lower node rested a threshold below vdd, then saw 2.200 V from drain to source at ff_cold (gate 3.505 V, lower node 1.305 V), in the rails window of the over_range bench (`signoff sim signoff/rhosa.toml over_range --corner ff_cold`, extracted switches). A PMOS (xmid_up, 0.42/0.15 um) now holds the lower node at vdd while boost is high, so the cascode sees the gate less vdd, which is the input less the boost's shortfall from vdd, and never more than the input. It reads 1.633 V at ff_cold and 1.624 V at ff_hot. The PMOS is gated by boost_b rather than by drop. Held on in the first step as well, it charged the gate from vdd beside the top plate, which raised the boost from 0.864 to 0.904 VDD at ff_hot and put 1.987 V across the pass PMOS at the boost edge with the pins at 0.4 and 1.4 V. Gated by boost_b it leaves the boost at 0.864 VDD. After the mend, on the extracted switches, the stress bench reads 1.948 V at ff_cold (1.963 V before) and 1.859 V at tt, tracking 0.0033 LSB at both, thd -110.5 dBc at tt, and the convert bench's logic-driven stress 1.964 V at ff_cold and 1.950 V at ff_hot (`signoff sim signoff/rhosa.toml stress track thd convert` at those corners).
+
+**Pins at the rails, still over the limit.** With the cascode mended, the over_range bench reads 1.941 V at ff_cold and 1.942 V at ff_hot with the pins at 0.4 and 1.4 V, but 2.151 V and 2.144 V with the pins at the rails. The worst devices are outside the bootswitch:
+
+- The common-mode switch, at c5 of a code-512 conversion. With a pin at a rail the first trial leaves a top plate at 1.80 V or -0.09 V, and on the way there it overshoots to 2.149 V or -0.24 V, against gates at 0 V and vdda (2.151 V on xn_n, 2.129 V on xp_n, 2.103 V on xp_p at ff_cold). The plates of the lower bits move before the MSB's plate, which the top plate first pushes the wrong way (from -0.07 V to 1.24 V on its way to 0.5 V). A rerun of the ff_cold deck with a 0.05 ns maximum step read the same 2.151 V. Settled, the PMOS already sees 1.98 V (-0.088 V against vdda), and 1.996 V at ff_hot when trk_b is kicked 19 mV above vdda at c15.
+- The DAC's PMOS drivers, whose gates sit at vdda while their plates, sampled at 0 V, are kicked to -0.12 V at c5 (2.008 V at ff_cold, 1.989 V at ff_hot).
+- xct and the pass PMOS at ff_hot (1.986 V), when a pin falls from vdda to 0 V in 1 ns during hold and pulls the idle gate 96 mV below ground.
+
+The whole converter shows the first case too. A copy of the convert deck at tt converting the pins at the rails and at 0.4 and 1.4 V gave codes 1023 and 0 each way and 2.170 V on the same NMOS of the common-mode switch. Meeting the rails case needs the DAC drivers to switch in step at c5 and a common-mode switch that stands a top plate 0.1 V beyond the rails, neither of which is part of this mend. The stress_rails row stands on the pending list until then.
+
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
 
 **The park is no longer load-bearing.** The logic-driven stress row on the convert bench read the same with the park deleted from the logic (planted fault no_park) as without: 1.989 V with and without it at ff_cold, both before attempt 4, and 1.963 V at ff_hot with it deleted before attempt 4, against 1.963 V without the fault after attempt 4. The worst device there was the lift node's inverter, not a bit switch. With the park deleted from the stress bench's own stimulus, the previous-code window read 1.974 V at ff_cold and 1.963 V at ff_hot, again the same as with it. In a waveform rerun of the faulted convert deck at ff_cold, the P plates left at 0.5 V under a 1.29 V input were pulled within 0.1 V of the input in the first step, before the boost, and the largest gate-to-plate voltage was 1.70 V. In the stress reruns at ff_cold the first step took the gate to VDD within about 0.5 ns, so the source follower has the whole delay of 9 to 12 ns at ff. The single-block run above was made on an earlier cell and was not repeated. We keep the park, because it gives every tracking phase the same starting plates. The planted fault stays in as a listed miss, because no row can catch it on this design.
