@@ -134,9 +134,11 @@ proc stimulus::convert {inp inn word args} {
     set_at [expr {$start + $track * $period}] trk_cm 0
     set_at [expr {$start + ($track + 0.5) * $period}] trk_in 0
 
-    # c5 to c15: fixed code, held after bit 0 while the top plates go to vcm
+    # c5 to c15: fixed code, held after bit 0 while the top plates go to vcm.
+    # As in the logic, the code reaches the drivers at c0's falling edge and
+    # stays hidden until dac_en rises, so the two never move together.
+    code [expr {$start + 0.5 * $period}] $word
     set_at [expr {$start + ($track + 1) * $period}] dac_en 1
-    code [expr {$start + ($track + 1) * $period}] $word
     set_at [expr {$start + ($track + $hold - 0.5) * $period}] trk_cm 1
     set time [expr {$start + ($track + $hold) * $period}]
 }
