@@ -26,11 +26,11 @@ proc write_file {path text} {
     close $channel
 }
 
-# Lines "name = value" of an ngspice log
+# Lines "name = value" of an ngspice log, and of meas, which adds "at= T"
 proc figures {log} {
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*\S+)?\s*$} $line -> name value]
                 && [string is double -strict $value]} {
             dict set found $name $value
         }
