@@ -61,6 +61,7 @@ vinn src_inn 0 pwl(0 0 {ramp_time} {0.9 - v0 / 2}
 + v(xana.bpp7) v(xana.bpp8) v(xana.bpp9) v(xana.bppd)
 + v(xana.bpn0) v(xana.bpn1) v(xana.bpn2) v(xana.bpn3) v(xana.bpn4) v(xana.bpn5) v(xana.bpn6)
 + v(xana.bpn7) v(xana.bpn8) v(xana.bpn9) v(xana.bpnd)
++ v(xana.top_p) v(xana.top_n)
 + v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 .tran 1n {stop_time} 0 5n
 
@@ -131,6 +132,21 @@ while edge <= 80
     let residue_lsb = abs(at_edge)
   end
   let edge = edge + 1
+end
+
+* TOP PLATES AT THE LAST DECISION
+* The comparator's input 1 ns before the tenth edge of each conversion, for
+* the model bench's comparison. The plates have settled by then and the
+* clock's kickback has not yet begun.
+let top_difference = v(xana.top_p) - v(xana.top_n)
+let conversion = 1
+while conversion <= 8
+  let edge = 10 * conversion
+  meas tran edge_time when v(xana.clk_cmp_buf) = 0.9 rise=$&edge
+  let before = edge_time - 1n
+  meas tran top_at find top_difference at=$&before
+  echo "top_difference$&conversion = $&top_at"
+  let conversion = conversion + 1
 end
 
 echo "error_lsb = $&error_lsb"

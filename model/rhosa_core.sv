@@ -128,11 +128,25 @@ module rhosa_core (
 
   initial cmp = 1'b0;
 
+  // +tops=FILE writes top_p - top_n at every comparator edge, one a line
+  integer tops_file = 0;
+  string  tops_path;
+
+  initial
+    if ($value$plusargs("tops=%s", tops_path)) begin
+      tops_file = $fopen(tops_path, "w");
+      if (tops_file == 0) $fatal(1, "rhosa_core: cannot write %s", tops_path);
+    end
+
   always @(posedge clk_cmp) begin
     real input_difference;
     if ((^{trk_cm, trk_in, dac_en, dac_p, dac_n}) === 1'bx) begin
       cmp <= #(DECISION) 1'bx;
     end else begin
+      if (tops_file != 0) begin
+        $fdisplay(tops_file, "%.9e", top_p() - top_n());
+        $fflush(tops_file);
+      end
       input_difference = top_p() - top_n() - offset + noise * gauss();
       cmp <= #(DECISION) input_difference > 0.0;
     end

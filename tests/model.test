@@ -185,5 +185,13 @@ test model-5.4 {an unknown parameter stops the model} -body {
     model::convert [file join $work unknown] [dict replace [dict remove [ideal_core] hold_6] hold_7 0] +dc=[levels_file {12}]
 } -returnCodes error -match glob -result {*unknown parameter hold_7*}
 
+test model-5.6 {the top plates before bit 0 of a code centre are half an LSB apart} -body {
+    set tops [file join $work tops.txt]
+    model::convert [file join $work tops] [ideal_core] +dc=[levels_file {12 1011}] +tops=$tops
+    set edges [model::read_numbers $tops]
+    list [expr {[llength $edges] >= 20}] \
+        [format %.4f [expr {[lindex $edges 9] / (1.6 / 1024)}]] [format %.4f [expr {[lindex $edges 19] / (1.6 / 1024)}]]
+} -result {1 0.5000 -0.5000}
+
 file delete -force $work
 cleanupTests
