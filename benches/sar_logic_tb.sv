@@ -50,7 +50,7 @@ module sar_logic_tb;
   logic       cmp;
   logic       trk_cm, trk_in, clk_cmp, dac_en, valid;
   logic [9:0] dac_p, dac_n, data;
-  real        vinp = 0.9, vinn = 0.9, slope = 0.0;
+  real        vinp = 0.9, vinn = 0.9, slope = 0.0, curvature = 0.0;
 
   rhosa_sar sar (
       .clk(clk), .rst_n(rst_n), .cmp(cmp), .trk_cm(trk_cm), .trk_in(trk_in),
@@ -59,7 +59,7 @@ module sar_logic_tb;
   );
 
   rhosa_core core (
-      .vinp(vinp), .vinn(vinn), .slope(slope), .trk_cm(trk_cm), .trk_in(trk_in),
+      .vinp(vinp), .vinn(vinn), .slope(slope), .curvature(curvature), .trk_cm(trk_cm), .trk_in(trk_in),
       .clk_cmp(clk_cmp), .dac_en(dac_en), .dac_p(dac_p), .dac_n(dac_n), .cmp(cmp)
   );
 
@@ -105,9 +105,11 @@ module sar_logic_tb;
       phase      = 2.0 * PI * FREQUENCY * $realtime * 1.0e-9;
       difference = PEAK * $sin(phase);
       slope      = PEAK * 2.0 * PI * FREQUENCY * $cos(phase) * 1.0e-6;
+      curvature  = -difference * (2.0 * PI * FREQUENCY * 1.0e-6) ** 2;
     end else begin
       difference = level;
       slope      = 0.0;
+      curvature  = 0.0;
     end
     vinp = 0.9 + difference / 2.0;
     vinn = 0.9 - difference / 2.0;

@@ -6,6 +6,7 @@ module rhosa_core (
     input  real        vinp,      // V, read at the falling edge of trk_cm
     input  real        vinn,
     input  real        slope,     // d(vinp - vinn)/dt, V/us
+    input  real        curvature, // d2(vinp - vinn)/dt2, V/us^2
     input  logic       trk_cm,
     input  logic       trk_in,
     input  logic       clk_cmp,
@@ -21,7 +22,7 @@ module rhosa_core (
   real    vrefp, vrefn, vcm;
   real    weight_p [0:10];        // bits 0 to 9 and the dummy, in units of 1/1024 of the array
   real    weight_n [0:10];
-  real    hold [0:6];             // hold error terms 1, x, s, x^2, xs, x^3, x^2 s (V, V/us)
+  real    hold [0:6];             // hold error terms 1, x'', s, x^2, xs, x^2 x'', x^2 s (V, V/us, V/us^2)
   real    offset;                 // comparator trip point in top_p - top_n, V
   real    noise;                  // comparator input-referred noise, V rms, an estimate from .noise
   real    sampling_noise;         // kT/C of one top plate, V rms
@@ -79,16 +80,19 @@ module rhosa_core (
     return $dist_normal(seed, 0, 1_000_000) / 1.0e6;
   endfunction
 
-  function automatic real hold_error(real x, real s);
-    return hold[0] + hold[1] * x + hold[2] * s + hold[3] * x * x + hold[4] * x * s
-           + hold[5] * x * x * x + hold[6] * x * x * s;
+  // The odd terms go with the input's second derivative, not with x, so a
+  // DC input is held with no gain or cubic error, as on the transistors
+  // (design notes, "The real-number model").
+  function automatic real hold_error(real x, real s, real curve);
+    return hold[0] + hold[1] * curve + hold[2] * s + hold[3] * x * x + hold[4] * x * s
+           + hold[5] * x * x * curve + hold[6] * x * x * s;
   endfunction
 
   always @(negedge trk_cm) begin
     real difference, common;
     difference = vinp - vinn;
     common     = (vinp + vinn) / 2.0;
-    difference = difference + hold_error(difference, slope);
+    difference = difference + hold_error(difference, slope, curvature);
     held_p     = common + difference / 2.0;
     held_n     = common - difference / 2.0;
     kick_p     = sampling_noise * gauss();

@@ -9,7 +9,7 @@ module rhosa_model_tb;
   logic       cmp;
   logic       trk_cm, trk_in, clk_cmp, dac_en, valid;
   logic [9:0] dac_p, dac_n, data;
-  real        vinp = 0.9, vinn = 0.9, slope = 0.0;
+  real        vinp = 0.9, vinn = 0.9, slope = 0.0, curvature = 0.0;
 
   rhosa_sar sar (
       .clk(clk), .rst_n(rst_n), .cmp(cmp), .trk_cm(trk_cm), .trk_in(trk_in),
@@ -18,7 +18,7 @@ module rhosa_model_tb;
   );
 
   rhosa_core core (
-      .vinp(vinp), .vinn(vinn), .slope(slope), .trk_cm(trk_cm), .trk_in(trk_in),
+      .vinp(vinp), .vinn(vinn), .slope(slope), .curvature(curvature), .trk_cm(trk_cm), .trk_in(trk_in),
       .clk_cmp(clk_cmp), .dac_en(dac_en), .dac_p(dac_p), .dac_n(dac_n), .cmp(cmp)
   );
 
@@ -68,9 +68,11 @@ module rhosa_model_tb;
       phase      = 2.0 * 3.14159265358979 * frequency * $realtime * 1.0e-9;
       difference = peak * $sin(phase);
       slope      = peak * 2.0 * 3.14159265358979 * frequency * $cos(phase) * 1.0e-6;
+      curvature  = -difference * (2.0 * 3.14159265358979 * frequency * 1.0e-6) ** 2;
     end else begin
       difference = levels[samples < levels.size() ? samples : levels.size() - 1];
       slope      = 0.0;
+      curvature  = 0.0;
     end
     vinp = 0.9 + difference / 2.0;
     vinn = 0.9 - difference / 2.0;

@@ -110,35 +110,38 @@ proc model::figure {figures name bench} {
 }
 
 # HOLD ERROR
-# The held input's error is a polynomial in the differential input x (V)
-# and its slope s (V/us): 1, x, s, x^2, xs, x^3, x^2 s. On one amplitude
-# these terms span the sine's phase up to its third harmonic, which is
-# what a single near-Nyquist record can tell apart.
-proc model::terms {x s} {
-    return [list 1.0 $x $s [expr {$x * $x}] [expr {$x * $s}] [expr {$x * $x * $x}] [expr {$x * $x * $s}]]
+# The held input's error is a polynomial in the differential input x (V),
+# its slope s (V/us) and its second derivative x'' (V/us^2): 1, x'', s,
+# x^2, xs, x^2 x'', x^2 s. On one sine x'' is -w^2 x, so these terms span
+# the sine's phase up to its third harmonic, which is what a single
+# near-Nyquist record can tell apart. The odd terms are written with x'' in
+# place of x and x^3 because a DC input carries no such error on the
+# transistors, whose top plates have no DC path to the input.
+proc model::terms {x s curve} {
+    return [list 1.0 $curve $s [expr {$x * $x}] [expr {$x * $s}] [expr {$x * $x * $curve}] [expr {$x * $x * $s}]]
 }
 
-proc model::hold_error {coefficients x s} {
+proc model::hold_error {coefficients x s curve} {
     set sum 0.0
-    foreach c $coefficients t [terms $x $s] {
+    foreach c $coefficients t [terms $x $s $curve] {
         set sum [expr {$sum + $c * $t}]
     }
     return $sum
 }
 
 # Least squares through the normal equations, each column scaled to unit
-# size first. Points are {x s error}; returns the coefficients and the
+# size first. Points are {x s x'' error}; returns the coefficients and the
 # residual's rms.
 proc model::fit {points} {
-    set count [llength [terms 0 0]]
+    set count [llength [terms 0 0 0]]
     if {[llength $points] < $count + 2} {
         error "hold-error fit needs at least [expr {$count + 2}] points, got [llength $points]"
     }
     set scale [lrepeat $count 0.0]
     foreach point $points {
-        lassign $point x s e
+        lassign $point x s curve e
         set index 0
-        foreach t [terms $x $s] {
+        foreach t [terms $x $s $curve] {
             lset scale $index [expr {max([lindex $scale $index], abs($t))}]
             incr index
         }
@@ -151,9 +154,9 @@ proc model::fit {points} {
         lappend normal [lrepeat [expr {$count + 1}] 0.0]
     }
     foreach point $points {
-        lassign $point x s e
+        lassign $point x s curve e
         set row_terms {}
-        foreach t [terms $x $s] size $scale {
+        foreach t [terms $x $s $curve] size $scale {
             lappend row_terms [expr {$t / $size}]
         }
         for {set row 0} {$row < $count} {incr row} {
@@ -171,8 +174,8 @@ proc model::fit {points} {
     }
     set sum 0.0
     foreach point $points {
-        lassign $point x s e
-        set sum [expr {$sum + ([hold_error $coefficients $x $s] - $e) ** 2}]
+        lassign $point x s curve e
+        set sum [expr {$sum + ([hold_error $coefficients $x $s $curve] - $e) ** 2}]
     }
     return [list $coefficients [expr {sqrt($sum / [llength $points])}]]
 }
@@ -233,15 +236,17 @@ proc model::stimulus {path} {
     return [dict create peak [expr {2.0 * $peak(inp)}] frequency $frequency(inp) delay $delay(inp) edges $edges]
 }
 
-# Input and slope (V/us) of the stimulus's sine at time t
+# Input, slope (V/us) and second derivative (V/us^2) of the stimulus's
+# sine at time t
 proc model::sine_at {sine time} {
     set phase [expr {2 * acos(-1) * [dict get $sine frequency] * ($time - [dict get $sine delay])}]
     if {$phase < 0} {
-        return [list 0.0 0.0]
+        return [list 0.0 0.0 0.0]
     }
     set peak [dict get $sine peak]
-    return [list [expr {$peak * sin($phase)}] \
-        [expr {$peak * 2 * acos(-1) * [dict get $sine frequency] * cos($phase) * 1e-6}]]
+    set omega [expr {2 * acos(-1) * [dict get $sine frequency] * 1e-6}]
+    return [list [expr {$peak * sin($phase)}] [expr {$peak * $omega * cos($phase)}] \
+        [expr {-$peak * $omega * $omega * sin($phase)}]]
 }
 
 # PARAMETERS
@@ -288,9 +293,9 @@ proc model::characterise {work header netlist} {
     }
     set points {}
     foreach value $held edge [dict get $sine edges] {
-        lassign [sine_at $sine $edge] x s
+        lassign [sine_at $sine $edge] x s curve
         set input [expr {($value - $dac_n + $dac_p + 0.9 * ($sum(n) - $sum(p))) / $attenuation}]
-        lappend points [list $x $s [expr {$input - $x}]]
+        lappend points [list $x $s $curve [expr {$input - $x}]]
     }
     lassign [fit $points] coefficients residual
     set index 0
@@ -366,12 +371,14 @@ proc model::frontend_thd {parameters} {
     set coefficients [lmap index {0 1 2 3 4 5 6} {dict get $parameters hold_$index}]
     set peak 0.75
     set frequency [expr {63.0 / 128 * 1e6}]
+    set omega [expr {2 * acos(-1) * $frequency * 1e-6}]
     set record {}
     for {set sample 0} {$sample < 128} {incr sample} {
         set phase [expr {2 * acos(-1) * $frequency * $sample * 1e-6}]
         set x [expr {$peak * sin($phase)}]
-        set s [expr {$peak * 2 * acos(-1) * $frequency * cos($phase) * 1e-6}]
-        lappend record [expr {$x + [hold_error $coefficients $x $s]}]
+        set s [expr {$peak * $omega * cos($phase)}]
+        set curve [expr {-$omega * $omega * $x}]
+        lappend record [expr {$x + [hold_error $coefficients $x $s $curve]}]
     }
     return [dict get [spectrum::analyse $record 63] thd_db]
 }

@@ -17,7 +17,8 @@ proc ellipse {coefficients count} {
         set phase [expr {2 * acos(-1) * $index * 15.0 / 64}]
         set x [expr {0.75 * sin($phase)}]
         set s [expr {0.75 * 2 * acos(-1) * 0.46875 * cos($phase)}]
-        lappend points [list $x $s [model::hold_error $coefficients $x $s]]
+        set curve [expr {-(2 * acos(-1) * 0.46875) ** 2 * $x}]
+        lappend points [list $x $s $curve [model::hold_error $coefficients $x $s $curve]]
     }
     return $points
 }
@@ -44,14 +45,14 @@ test model-1.2 {a slope term keeps its sign and size} -body {
     close_to $fitted {0 0 2e-3 0 0 0 0} 1e-12
 } -result 1
 
-test model-1.3 {a cubic and a slope term are told apart} -body {
+test model-1.3 {an x^2 x'' term and a slope term are told apart} -body {
     lassign [model::fit [ellipse {0 0 0 0 0 -1e-4 0} 12]] fitted
     close_to $fitted {0 0 0 0 0 -1e-4 0} 1e-12
 } -result 1
 
 test model-1.4 {the residual reports a point off the polynomial} -body {
     set points [ellipse {0 1e-3 0 0 0 0 0} 12]
-    lset points 3 2 [expr {[lindex $points 3 2] + 1e-3}]
+    lset points 3 3 [expr {[lindex $points 3 3] + 1e-3}]
     lassign [model::fit $points] fitted residual
     expr {$residual > 1e-4}
 } -result 1
@@ -61,13 +62,13 @@ test model-1.5 {too few points are refused} -body {
 } -returnCodes error -match glob -result {*at least 9 points*}
 
 test model-1.6 {points at one input and slope are refused} -body {
-    model::fit [lrepeat 12 {0.1 0.5 0.0}]
+    model::fit [lrepeat 12 {0.1 0.5 -0.8 0.0}]
 } -returnCodes error -match glob -result {*not independent*}
 
 test model-1.7 {a DC record with no slope is refused} -body {
     set points {}
     foreach x {-0.7 -0.5 -0.3 -0.1 0.1 0.3 0.5 0.7 0.2 0.4 -0.2 -0.4} {
-        lappend points [list $x 0.0 0.0]
+        lappend points [list $x 0.0 0.0 0.0]
     }
     model::fit $points
 } -returnCodes error -match glob -result {*zero at every point*}
@@ -79,10 +80,10 @@ test model-2.1 {the stimulus gives the differential peak and the sampling edges}
     list [dict get $sine peak] [dict get $sine frequency] [lmap edge [dict get $sine edges] {format %.4e $edge}]
 } -result {0.5 250000 {2.0000e-06 3.0000e-06 4.0000e-06}}
 
-test model-2.2 {the input and slope at a crest, a falling zero crossing and before the start} -body {
+test model-2.2 {the input and its derivatives at a crest, a falling zero crossing and before the start} -body {
     set sine [model::stimulus [file join $cases model_stimulus.inc]]
     close_to [concat [model::sine_at $sine 2e-6] [model::sine_at $sine 3e-6] [model::sine_at $sine 0.5e-6]] \
-        {0.5 0 0 -0.785398163 0 0} 1e-9
+        {0.5 0 -1.23370055 0 -0.785398163 0 0 0 0} 1e-8
 } -result 1
 
 test model-2.3 {sides of different size are refused} -body {
@@ -122,9 +123,11 @@ test model-3.4 {a deck whose include is missing is refused} -body {
 # FRONT-END SPECTRUM
 
 test model-4.1 {a cubic hold error of -60 dBc reads as -60 dBc} -body {
-    # x^3 puts a third of its size at the third harmonic: c A^3 / 4 over A
+    # x^3 puts a third of its size at the third harmonic: c A^3 / 4 over A,
+    # and x^2 x'' is -w^2 x^3 on the sine
+    set omega [expr {2 * acos(-1) * 63.0 / 128}]
     set parameters [dict create]
-    foreach index {0 1 2 3 4 5 6} value [list 0 0 0 0 0 [expr {4e-3 / 0.5625}] 0] {
+    foreach index {0 1 2 3 4 5 6} value [list 0 0 0 0 0 [expr {-4e-3 / 0.5625 / $omega ** 2}] 0] {
         dict set parameters hold_$index $value
     }
     format %.1f [model::frontend_thd $parameters]
@@ -184,6 +187,13 @@ test model-5.3 {a missing parameter stops the model} -body {
 test model-5.4 {an unknown parameter stops the model} -body {
     model::convert [file join $work unknown] [dict replace [dict remove [ideal_core] hold_6] hold_7 0] +dc=[levels_file {12}]
 } -returnCodes error -match glob -result {*unknown parameter hold_7*}
+
+test model-5.5 {the odd hold terms leave a DC input alone} -body {
+    set core [ideal_core]
+    dict set core hold_1 0.01
+    dict set core hold_5 0.01
+    model::convert [file join $work odd_terms] $core +dc=[levels_file {12 1011 450 573}]
+} -result {12 1011 450 573}
 
 test model-5.6 {the top plates before bit 0 of a code centre are half an LSB apart} -body {
     set tops [file join $work tops.txt]
