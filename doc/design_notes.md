@@ -83,6 +83,10 @@ Tracking and the eight codes hold at every crossing.
 
 **cmswitch sizing.** Sizing the LVT NMOS from a 1 um test device overestimated its resistance three times (49 kohm um at W = 1 against 14.5 kohm um at W = 10 to 16). The LVT PMOS is not off at ss_cold, as the architecture assumed, but gives 3.8 kohm at W = 7.
 
+**Model residue at ss_cold.** With every DC input at a code centre, the model's codes can agree with the transistors' while its residue is off by more than an LSB. The convert bench therefore compares top_p - top_n before bit 0 (row model_residue, at most 0.25 LSB). Its first runs read 0.057 LSB at tt and 0.466 LSB at ss_cold, and the model refitted on the block runs of the ss_hot, ff_cold and ff_hot convert runs read 0.221, 0.034 and 0.016 LSB (convert bench, nominal devices, extracted switches). The transistors read 0.770 to 0.779 mV on every input at every corner, which is half an LSB through the array's attenuation, so they hold a DC input with no gain error to within 1e-5. The model's error was odd in the input and grew with it, a gain error of 8.6e-4 at ss_cold, which was the fitted hold error's x term (hold_1 = -8.6e-4). In a waveform rerun of the ss_cold deck the model was 0.43 to 0.47 LSB off at every one of the ten edges of code 12, so the error was in the held input and not in a bit weight, an offset or the top plates. The fit deck samples one sine near Nyquist, where an error that grows with the square of the frequency (the tracking bandwidth) cannot be told from a static gain, and the model applied it to DC inputs. The top plates have no DC path to the input, so a held DC level carries no such error. The odd terms of the hold error are now written with the input's second derivative x'' in place of x and x^3. After the change the row reads 0.0039 LSB at tt, 0.0057 at ss_cold, 0.0099 at ss_hot, 0.0043 at ff_cold and 0.0059 at ff_hot, and sndr_typical reads 60.44 dB (model bench, tt).
+
+The same reruns compare the other edges. While the plates are 30 mV to 0.8 V apart, the transistors' difference is smaller than the model's by up to 0.04 LSB at tt and ss_cold, about 60 uV, which grows little beyond 0.2 V. This is top-plate parasitic charge that is not linear in the plate voltage, which the AC weights at 0.9 V leave out. Which of the plate's loads carries it was not measured. Measured from the last edge's figure it is under 0.003 LSB once the plates are within 10 mV of each other, so it moves no decision. The fit deck reads its samples at code 512 with the plates apart, so part of the fitted odd terms may be this charge rather than bandwidth. At DC both are absent, so either way the DC decisions agree.
+
 ## The real-number model
 
 The model (model/rhosa_core.sv) is the analog core's charge equation around the real rhosa_sar RTL, run in Icarus. Its parameters come from the blocks' benches at the run's corner and mismatch sample, run by the model bench before every model run:
@@ -93,17 +97,20 @@ The model (model/rhosa_core.sv) is the analog core's charge equation around the 
 | Top-plate capacitance | benches/model_dac.sp | kT/C of each top plate at the corner's temperature |
 | Comparator offset | benches/comparator_offset.sp | trip point in top_p - top_n for that sample |
 | Comparator noise | benches/comparator_noise.sp | input-referred rms from .noise, an estimate, applied each decision from the seeded generator |
-| Hold error | benches/model_frontend.sp | polynomial in the input x and its slope s: 1, x, s, x^2, xs, x^3, x^2 s |
+| Hold error | benches/model_frontend.sp | polynomial in the input x, its slope s and its second derivative x'': 1, x'', s, x^2, xs, x^2 x'', x^2 s |
 
 - **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 10 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.007 LSB in the convert bench's nominal runs, and 0.003 to 0.022 LSB over the 40 mismatch runs of the sign-off, with 12 conversions (commit 00d51c2) and with 10 (commit f0a3c26) alike.
 - **Ten conversions, not twelve.** The front-end deck is 80 % of a model run (62 s of 78 s alone, nominal ss_cold), and each conversion adds the same share, so it was cut from 12 to 10 conversions, which the fit's nine-point minimum still clears. Fitted to the first 10 of the 12 held samples of the sign-off run of commit 00d51c2, the front-end THD at the eight ss_cold samples moved by 0.2 to 0.6 dB and the residual stayed at 0.006 to 0.007 LSB, and the two samples left out were met to within 0.005 to 0.012 LSB. With nine the THD moved by up to 1.5 dB. The nominal ss_cold run with ten conversions reads -80.89 dBc (below).
 - **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`) with 12 conversions, and -80.89 dBc with 10 (commit f0a3c26), against -80.42 dBc from the thd bench at ss_cold with both front-end blocks extracted (sign-off run of commit 8889bbf). At tt it gave -99.0 dBc with 12 conversions and -100.0 dBc with 10, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
+- **Odd terms on the second derivative.** On the fit's sine x'' is -w^2 x, so the terms x'' and x^2 x'' span the same functions as x and x^3 did, and the fit and its residual are unchanged. At DC they vanish, so the model holds a DC input with no gain or cubic error, as the transistors do (below, "Model residue at ss_cold"). Between the fit's 15/32 MHz and the model bench's 511/1024 MHz these terms grow by 13 %. The fitted polynomial's front-end THD at 63/128 of fs moved from -99.77 to -99.18 dBc at tt and from -80.85 to -80.83 dBc at ss_cold (convert bench, nominal).
 - **No settling term.** The convert bench measures the DAC residue at every comparator edge on the transistors, and it stays under 0.006 LSB at every corner, so the model settles the plates at once.
 - **Icarus traps.** Strings read by `$fscanf` could not be compared (a vvp error at run time), so parameter names are read into a packed vector. `$isunknown` on a concatenation reported unknown for known bits, so the model tests `(^bits) === 1'bx`. A reset initialised to 0 at its declaration gives no falling edge, and the logic's flops stayed unknown; the harness sets it in an initial block.
 
 ## The convert bench as a command
 
 The convert bench now runs the transistor deck itself, through the sign-off header and cell netlist, with the kit's standard cells and the project's include files written into the run deck, then runs the model. At tt its deck gave the same figures as the deck bench of the earlier sign-off run (codes, residue 0.0028 LSB, stress 1.97168 V), so the command adds nothing of its own to the circuit.
+
+The bench also reads top_p - top_n 1 ns before clk_cmp_buf crosses 0.9 V on the tenth comparator edge of each conversion, and the model writes its own top-plate difference at every comparator edge (`+tops=FILE`), from which the bench takes every tenth. In waveform reruns of the tt and ss_cold decks the difference is within 0.0001 LSB of its value at that instant from 10 ns to 0.3 ns before the edge. The plates last stepped 31 ns earlier, at the falling edge of c14, and the clock's kickback starts about 0.1 ns before the crossing, where the clock buffer's output first dips below ground. The instant is therefore on the settled plateau, ahead of any kickback, and ahead of whatever the logic does to the plates after bit 0.
 
 ## Planted fault that moves a model figure
 
