@@ -102,7 +102,7 @@ The model (model/rhosa_core.sv) is the analog core's charge equation around the 
 - **Fitting the hold error near Nyquist.** On one amplitude the input and its slope lie on an ellipse, so the seven terms span the sine's phase up to its third harmonic, which is what one record can tell apart. The fit deck runs 10 conversions of a 1.5 Vppd sine at 15/32 MHz, whose slope is within 6 % of a 511/1024 input at 1 MS/s, and reads the held top-plate difference at code 512 as the thd bench does. The arrays' own share is taken off with that sample's weights, so the DAC's mismatch is not counted twice. Each conversion tracks for the usual four cycles from parked plates, but its hold is cut to four cycles (scripts/stimulus.tcl, option -hold), which halves the run. The fit's residual is 0.004 to 0.007 LSB in the convert bench's nominal runs, and 0.003 to 0.022 LSB over the 40 mismatch runs of the sign-off, with 12 conversions (commit 00d51c2) and with 10 (commit f0a3c26) alike.
 - **Ten conversions, not twelve.** The front-end deck is 80 % of a model run (62 s of 78 s alone, nominal ss_cold), and each conversion adds the same share, so it was cut from 12 to 10 conversions, which the fit's nine-point minimum still clears. Fitted to the first 10 of the 12 held samples of the sign-off run of commit 00d51c2, the front-end THD at the eight ss_cold samples moved by 0.2 to 0.6 dB and the residual stayed at 0.006 to 0.007 LSB, and the two samples left out were met to within 0.005 to 0.012 LSB. With nine the THD moved by up to 1.5 dB. The nominal ss_cold run with ten conversions reads -80.89 dBc (below).
 - **Front-end THD against the thd bench.** The fitted polynomial alone, applied to a 128-point 1.5 Vppd record at 63/128 of fs, gave -80.43 dBc at ss_cold in the model bench's nominal run at ss_cold (`signoff sim signoff/rhosa.toml model --corner ss_cold --samples 0`) with 12 conversions, and -80.89 dBc with 10 (commit f0a3c26), against -80.42 dBc from the thd bench at ss_cold with both front-end blocks extracted (sign-off run of commit 8889bbf). At tt it gave -99.0 dBc with 12 conversions and -100.0 dBc with 10, where the thd bench reads -99 dBc at reltol 1e-3 and -109 dBc at 1e-4, so there both carry the solver's error. Every convert run prints the same figure as model_frontend_thd_dbc beside the transistors, so each sign-off run repeats the comparison at every corner.
-- **Odd terms on the second derivative.** On the fit's sine x'' is -w^2 x, so the terms x'' and x^2 x'' span the same functions as x and x^3 did, and the fit and its residual are unchanged. At DC they vanish, so the model holds a DC input with no gain or cubic error, as the transistors do (below, "Model residue at ss_cold"). Between the fit's 15/32 MHz and the model bench's 511/1024 MHz these terms grow by 13 %. The fitted polynomial's front-end THD at 63/128 of fs moved from -99.77 to -99.18 dBc at tt and from -80.85 to -80.83 dBc at ss_cold (convert bench, nominal).
+- **Odd terms on the second derivative.** On the fit's sine x'' is -w^2 x, so the terms x'' and x^2 x'' span the same functions as x and x^3 did, and the fit and its residual are unchanged. At DC they vanish, so the model holds a DC input with no gain or cubic error, as the transistors do (below, "Model residue at ss_cold"). Between the fit's 15/32 MHz and the model bench's 511/1024 MHz these terms grow by 13 %. The fitted polynomial's front-end THD at 63/128 of fs moved from -99.77 to -99.18 dBc at tt and from -80.85 to -80.83 dBc at ss_cold (convert bench, nominal). The model bench's nominal runs moved from 60.38 to 60.44 dB SNDR at tt and from 61.00 to 60.91 dB at ss_cold, where its THD went from -77.84 to -76.99 dBc.
 - **No settling term.** The convert bench measures the DAC residue at every comparator edge on the transistors, and it stays under 0.006 LSB at every corner, so the model settles the plates at once.
 - **Icarus traps.** Strings read by `$fscanf` could not be compared (a vvp error at run time), so parameter names are read into a packed vector. `$isunknown` on a concatenation reported unknown for known bits, so the model tests `(^bits) === 1'bx`. A reset initialised to 0 at its declaration gives no falling edge, and the logic's flops stayed unknown; the harness sets it in an initial block.
 
