@@ -206,3 +206,25 @@ case, its severity, the fix and the test or run that covers it.
        every corner: 6 to 8 LSB against 2 LSB, on the pending list with its
        figure; the split in the design notes ("Where the comparator's offset
        comes from"); the datasheet states the offset in LSB.
+   * - P4
+     - Model against transistors was judged only on codes at their centres,
+       where a model term wrong by about 1.5 LSB still gives the same codes.
+     - major
+     - The convert bench reads top_p - top_n 1 ns before the last comparator
+       edge of each conversion from the transistors and from the model. The
+       first runs read 0.466 LSB at ss_cold: the hold-error fit took a
+       bandwidth error near Nyquist for a static gain and applied it at DC.
+       The model's odd hold terms now ride on the input's second derivative,
+       which vanishes at DC (design notes, "Model residue at ss_cold").
+     - Own row model_residue, at most 0.25 LSB at every corner, convert
+       bench; model_agreement stays as the specification defines it.
+   * - P6
+     - The figures assume ideal references through 2 ohm, and the datasheet
+       states no reference impedance, while the DAC draws peaks of 1.39 mA
+       from VREFP.
+     - minor
+     - The datasheet states the impedance and decoupling that its figures
+       assume, and what 50 and 200 ohm do.
+     - make reference, outside CI: the convert bench at tt with each
+       reference pin through 2, 50 and 200 ohm; codes exact at all three,
+       settling residue 0.0116 LSB at worst (datasheet, References).

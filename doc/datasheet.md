@@ -39,6 +39,20 @@ Every figure below names its source (model, schematic or extracted layout), its 
 
 The references, vcm and the inputs must never be higher than vdda + 0.3 V, during power-up too. A driver PMOS sourced from vrefp and the common-mode switch's PMOS sourced from vcm sit in n-wells on vdda, and a pin above vdda forward-biases them. The power-up run below shows the size of that current.
 
+## References
+
+Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of about 1.4 mA from vrefp when the MSB is tried, and between trials the pins carry only the charge that the plates need, 9.0 uA from vrefp on average at tt (Power below).
+
+An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On commit fbcf914 (extracted front end, other blocks as netlists):
+
+| Resistance a pin | Codes | Code error | Settling residue | Peak droop of vrefp, rise of vrefn |
+|---|---|---|---|---|
+| 2 ohm | 12, 1011, 150, 873, 300, 723, 450, 573 | 0 LSB | 0.0013 LSB | 3.4 mV, 3.5 mV |
+| 50 ohm | the same | 0 LSB | 0.0013 LSB | 64 mV, 67 mV |
+| 200 ohm | the same | 0 LSB | 0.0116 LSB | 151 mV, 163 mV |
+
+In a waveform rerun of the 200 ohm deck, vrefp fell to 1.15 V at the MSB step and was back within 0.2 mV of 1.3 V 20 ns later. The droop recovers well inside the 62.5 ns before the next comparator edge, so a buffer whose output resistance stays under 50 ohm up to a few hundred MHz leaves the codes as they are. A buffer whose loop is slower than a cycle must hold each trial's charge on a decoupling capacitor instead. By charge alone, an estimate rather than a run, the MSB's 4.8 pF swung through 0.8 V (3.8 pC) moves a 25 nF capacitor by a tenth of an LSB, which does not fit on chip. Only the resistance was simulated, not a buffer's own loop.
+
 ## Timing
 
 A conversion takes sixteen cycles of the 62.5 ns clock. The input is tracked for four of them (250 ns) and sampled at the rising edge of c4.
