@@ -205,7 +205,7 @@ We dropped the park. Every figure below is from `signoff sim signoff/rhosa.toml 
 
 The eight codes are exact and agree with the model at all five corners. At ss_cold the worst device is now the bootswitch's gate cascode (1.822 V), and at ff_cold the bottom-plate PMOS of the bootswitch, as before. A rerun of the ss_cold convert deck with the top plates, the plates of bit 3 and the trk_cm buffer saved shows top_p and top_n between 0.898 and 0.904 V through every trk_cm rise after c15, and both plates of bit 3 at their references. The tracking error grew because the track bench now tracks a full-scale input from the opposite code's plates, where the park had left the P plates at vrefp under a +FS input. Its worst case, +FS after code 0, settles to 8.4 uV of the 2 us sample in 250 ns.
 
-The stimulus of the front-end benches (scripts/stimulus.tcl) now follows the same sequence, so the previous-code windows of the stress and track benches start from the previous code. The planted fault no_park was retired with the part it tested.
+The stimulus of the front-end benches (scripts/stimulus.tcl) now follows the same sequence, so the previous-code windows of the stress and track benches start from the previous code. It also puts each conversion's code on the drivers at c0's falling edge, hidden until dac_en rises, as the logic does. Before, the code moved with dac_en at c5, and the race between the two 1 ns edges could show the previous code on the plates for a moment. With both changes and the bootswitch's cascode mend (above), the stress bench reads 1.949 V at ff_cold in every window (`signoff sim signoff/rhosa.toml stress --corner ff_cold` on commit 72f6830). The planted fault no_park was retired with the part it tested.
 
 ## Sign-off run time
 
