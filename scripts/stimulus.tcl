@@ -87,6 +87,7 @@ proc stimulus::now {} {
 }
 
 # One conversion with the DAC held at a fixed code from c5 to c15. Options:
+#   -search 1     the trials follow the logic's search towards WORD instead
 #   -track N      tracking cycles (4 in normal operation)
 #   -step {C P N} the inputs step to P and N at cycle C of tracking
 #   -reset C      reset is asserted at cycle C, and the next conversion
@@ -98,7 +99,7 @@ proc stimulus::convert {inp inn word args} {
     variable period
     variable samples
     variable holds
-    array set option {-track 4 -step {} -reset {} -hold 12}
+    array set option {-search 0 -track 4 -step {} -reset {} -hold 12}
     array set option $args
     set start $time
 
@@ -137,7 +138,19 @@ proc stimulus::convert {inp inn word args} {
     # c5 to c15: fixed code, held after bit 0 while the top plates go to vcm.
     # As in the logic, the code reaches the drivers at c0's falling edge and
     # stays hidden until dac_en rises, so the two never move together.
-    code [expr {$start + 0.5 * $period}] $word
+    # With -search the first trial is code 512, and at each falling edge from
+    # c6 to c14 the bit under trial is kept or cleared as in WORD and the
+    # next bit is set. The last trial stays on the plates after c15.
+    if {$option(-search)} {
+        set trial 512
+        code [expr {$start + 0.5 * $period}] $trial
+        for {set bit 9} {$bit > 0} {incr bit -1} {
+            set trial [expr {($trial & ~(1 << $bit)) | ($word & (1 << $bit)) | (1 << ($bit - 1))}]
+            code [expr {$start + ($track + 11.5 - $bit) * $period}] $trial
+        }
+    } else {
+        code [expr {$start + 0.5 * $period}] $word
+    }
     set_at [expr {$start + ($track + 1) * $period}] dac_en 1
     set_at [expr {$start + ($track + $hold - 0.5) * $period}] trk_cm 1
     set time [expr {$start + ($track + $hold) * $period}]
