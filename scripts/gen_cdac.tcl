@@ -6,17 +6,17 @@ set bits {0 1 2 3 4 5 6 7 8 9 d}
 # SIZES
 # bit, driver NMOS and PMOS, NAND NMOS and PMOS, NOR NMOS and PMOS (um, L = 0.15)
 set sizes {
-    9  6     30    1.5   3     0.64  0.64
-    8  3     15    0.84  1.5   0.42  0.42
-    7  1.5   7.5   0.42  0.5   0.42  0.42
-    6  0.75  3.75  0.42  0.42  0.42  0.42
-    5  0.42  1.9   0.42  0.42  0.42  0.42
-    4  0.42  0.94  0.42  0.42  0.42  0.42
-    3  0.42  0.42  0.42  0.42  0.42  0.42
-    2  0.42  0.42  0.42  0.42  0.42  0.42
-    1  0.42  0.42  0.42  0.42  0.42  0.42
-    0  0.42  0.42  0.42  0.42  0.42  0.42
-    d  0.42  0.42  0.42  0.42  0.42  0.42
+    9  6     60    3     12    0.64  1.28
+    8  3     30    0.6   3     0.42  0.84
+    7  1.5   15    0.84  1     0.42  0.84
+    6  0.75  7.5   0.42  0.84  0.42  0.84
+    5  0.42  3.8   0.42  0.42  0.42  0.84
+    4  0.42  1.9   0.42  0.42  0.42  0.84
+    3  0.42  0.84  0.42  0.42  0.42  0.84
+    2  0.42  0.42  0.42  0.42  0.42  0.84
+    1  0.42  0.42  0.42  0.42  0.42  0.84
+    0  0.42  0.42  0.42  0.42  0.42  0.84
+    d  0.42  0.42  0.42  0.42  0.42  0.84
 }
 
 set notes {
@@ -26,13 +26,15 @@ set notes {
 
 set driver_notes {
     {Driver widths follow the bit weight, so the upper bits share one plate}
-    {time constant, under 3 ns at the ss corners with 11.24 fF units. The lower}
-    {bits stop at the minimum width and settle faster. The PMOS is five times}
-    {wider than the NMOS because with 1.3 V of gate drive it is three to five}
-    {and a half times weaker per um at the ss corners.}
+    {time constant. The lower bits stop at the minimum width and settle faster.}
+    {The PMOS is ten times wider than the NMOS, so that at ff_cold the up plates}
+    {move no slower than the down plates, and with a pin at a rail the first}
+    {trial brings a top plate to its settled value from inside the rails.}
     {Each driver turns off through the parallel devices of its NAND or NOR and}
     {on through the series stack, and its sources sit 0.4 to 0.5 V inside the}
-    {rails, so a plate breaks before it makes.}
+    {rails, so a plate breaks before it makes. Bit 9's NAND pull-up is wide and}
+    {bit 8's NAND stack narrow, so that bit 9's up driver is off before bit 8's}
+    {turns on when the trial moves from 512 to 256.}
 }
 
 proc mos {name drain gate source body type width} {
@@ -64,8 +66,9 @@ append text [comment $notes] "\n"
 append text ".subckt rhosa_cdac [join $ports]\n\n"
 
 append text "* ENABLE\n"
-append text [mos xen_n en_b en vss vss nfet 0.42] "\n"
-append text [mos xen_p en_b en vdd vdd pfet 0.84] "\n\n"
+append text "* Wide, so en_b falls with en and the down drivers start with the up drivers at c5\n"
+append text [mos xen_n en_b en vss vss nfet 1.68] "\n"
+append text [mos xen_p en_b en vdd vdd pfet 3.36] "\n\n"
 
 append text "* DRIVERS\n" [comment $driver_notes]
 foreach {bit down up nand_n nand_p nor_n nor_p} $sizes {

@@ -45,7 +45,15 @@ Drawn and extracted, with the boost capacitor grown to 14 x 14 um for the boost 
 - The DAC's PMOS drivers, whose gates sit at vdda while their plates, sampled at 0 V, are kicked to -0.12 V at c5 (2.008 V at ff_cold, 1.989 V at ff_hot).
 - xct and the pass PMOS at ff_hot (1.986 V), when a pin falls from vdda to 0 V in 1 ns during hold and pulls the idle gate 96 mV below ground.
 
-The whole converter shows the first case too. A copy of the convert deck at tt converting the pins at the rails and at 0.4 and 1.4 V gave codes 1023 and 0 each way and 2.170 V on the same NMOS of the common-mode switch. Meeting the rails case needs the DAC drivers to switch in step at c5 and a common-mode switch that stands a top plate 0.1 V beyond the rails, neither of which is part of this mend. The stress_rails row stands on the pending list until then.
+The whole converter shows the first case too. A copy of the convert deck at tt converting the pins at the rails and at 0.4 and 1.4 V gave codes 1023 and 0 each way and 2.170 V on the same NMOS of the common-mode switch. Meeting the rails case needs the DAC drivers to switch in step at c5 and a common-mode switch that stands a top plate 0.1 V beyond the rails, neither of which is part of this mend. The first is taken up below.
+
+**DAC drivers in step at c5.** The over_range bench now converts each polarity once, with the trials of the logic's search (512, 768, 896 and on to 1023, or 512, 256 and on to 1), so the first trial's -0.09 V top plate lasts one cycle and no longer meets the trk_b kick at c15. The record is 6.5 us instead of 10.5 us. On the DAC as it stood, the bench read 2.152 V at ff_cold and 2.144 V at ff_hot. Reruns of the ff_cold deck showed why. The NOR outputs crossed mid-supply 0.13 to 0.16 ns after the NAND outputs, 0.09 ns of it in en_b, so on the N side the MSB's plate floated while bits 0 to 8 rose, followed the top plate from -0.07 V to 1.05 V, and top_n reached 2.15 V. Once every driver was on, each top plate approached its settled value from the side of the faster plates, and at ff_cold the down plates were about twice as fast as the up plates, so the -0.088 V level was approached from -0.21 to -0.24 V. Only 2 mV separate that level from the limit (1.89 V less -0.088 V), while the 1.80 V level has 0.18 V of room. So a top plate must reach -0.088 V from above. The attempts below were run as variants of the ff_cold and ff_hot decks with the DAC subcircuit replaced, and the kept one through `signoff sim`.
+
+- Attempt 1 widened the enable inverter from 0.42/0.84 to 1.68/3.36 um and doubled every NOR pull-up stack. The down gates then crossed 0.05 ns after the up gates and the overshoot was gone (top_n at most 1.81 V), but the slow up plates pulled the -0.088 V plates to -0.26 V, 2.148 V on xp_n at ff_cold.
+- Attempt 2 added half-width down drivers on bits 9 to 6. The first trial then reached -0.088 V from above at ff_cold, but in the conversion towards code 0 the second trial lifted top_p to 2.035 V, because bit 8's up driver turned on 0.2 ns before bit 9's turned off (a rising data edge acts about 0.12 ns before a falling one). With bit 8's NAND stack at 0.42 um this went away, and the bench read 1.997 V at ff_cold and 2.006 V at ff_hot, where the weaker hot NMOS let top_n approach 1.79 V from 2.006 V. Down drivers at two thirds read 2.020 and 1.992 V. The halved drivers doubled bit 9's time constant in the cdac bench at ss_hot (3.76 against 1.83 ns) and left 0.54 LSB at its reading instant, so this was not kept.
+- Attempt 3 kept the down drivers and doubled the up drivers of bits 9 to 3 instead (60 um for bit 9), with bit 9's NAND pull-up at 12 um and bit 8's NAND stack at 0.6 um. With bit 8's stack at 0.84 um, bit 9's pull-up at 6 um read 2.066 V and at 18 um 2.096 V, both on the second trial, and with bit 8's stack at 0.42 um the bench read 2.069 V, with bit 8's up driver now late on the first trial. The kept sizes read 1.996 V at ff_cold and 1.986 V at ff_hot (`signoff sim signoff/rhosa.toml over_range`), with the pins at 0.4 and 1.4 V still at 1.942 V. In the cdac bench bit 9's time constant is 1.78 ns at ss_hot and 1.32 ns at ss_cold (1.83 and 2.63 ns before), with a residue of 0.0026 LSB.
+
+What is left after attempt 3, at ff_cold, is xp_n of the common-mode switch at 1.996 V. At c6 of the conversion towards code 0, bit 9 on the N side turns its down driver off and its up driver on, and both gates pull its plate down through their gate-drain capacitance before the up driver conducts, so top_n dips 18 mV below -0.088 V. The same effect on bit 8 gives 1.983 V on xp_p at c6 of the conversion towards 1023, and the DAC's up drivers see 1.98 V at c5, with their gates kicked above vdda by en and their plates left at -0.065 V by the bootswitch's turn-off. At ff_hot the worst device is xct in the bootswitch (1.986 V, a pin falling from vdda to 0 V during hold), and the top plates stay within 1.982 V. The DAC cannot give back more than the 2 mV between the settled first trial and the limit. Meeting the row needs a common-mode switch that stands a top plate about 0.1 V beyond either rail, and a bootswitch whose idle gate stays at ground when a pin falls from vdda.
 
 **Waveform reruns need signoff's start-up file.** A copy of the ff_hot stress deck rerun with plain ngspice read 1.937 V where the sign-off run had read 1.975 V. The difference was the start-up file that signoff writes beside its runs (one thread, `ngbehavior=hsa` and others). With `SPICE_USERINIT_DIR` pointing at that file, the rerun gave 1.975 V again and showed the pass lag above. Every rerun now uses it.
 
