@@ -51,7 +51,7 @@ The whole converter shows the first case too. A copy of the convert deck at tt c
 
 - Attempt 1 widened the enable inverter from 0.42/0.84 to 1.68/3.36 um and doubled every NOR pull-up stack. The down gates then crossed 0.05 ns after the up gates and the overshoot was gone (top_n at most 1.81 V), but the slow up plates pulled the -0.088 V plates to -0.26 V, 2.148 V on xp_n at ff_cold.
 - Attempt 2 added half-width down drivers on bits 9 to 6. The first trial then reached -0.088 V from above at ff_cold, but in the conversion towards code 0 the second trial lifted top_p to 2.035 V, because bit 8's up driver turned on 0.2 ns before bit 9's turned off (a rising data edge acts about 0.12 ns before a falling one). With bit 8's NAND stack at 0.42 um this went away, and the bench read 1.997 V at ff_cold and 2.006 V at ff_hot, where the weaker hot NMOS let top_n approach 1.79 V from 2.006 V. Down drivers at two thirds read 2.020 and 1.992 V. The halved drivers doubled bit 9's time constant in the cdac bench at ss_hot (3.76 against 1.83 ns) and left 0.54 LSB at its reading instant, so this was not kept.
-- Attempt 3 kept the down drivers and doubled the up drivers of bits 9 to 3 instead (60 um for bit 9), with bit 9's NAND pull-up at 12 um and bit 8's NAND stack at 0.6 um. With bit 8's stack at 0.84 um, bit 9's pull-up at 6 um read 2.066 V and at 18 um 2.096 V, both on the second trial, and with bit 8's stack at 0.42 um the bench read 2.069 V, with bit 8's up driver now late on the first trial. The kept sizes read 1.996 V at ff_cold and 1.986 V at ff_hot (`signoff sim signoff/rhosa.toml over_range`), with the pins at 0.4 and 1.4 V still at 1.942 V. In the cdac bench bit 9's time constant is 1.78 ns at ss_hot and 1.32 ns at ss_cold (1.83 and 2.63 ns before), with a residue of 0.0026 LSB.
+- Attempt 3 kept the down drivers and doubled the up drivers of bits 9 to 3 instead (60 um for bit 9), with bit 9's NAND pull-up at 12 um and bit 8's NAND stack at 0.6 um. With bit 8's stack at 0.84 um, bit 9's pull-up at 6 um read 2.066 V and at 18 um 2.096 V, both on the second trial, and with bit 8's stack at 0.42 um the bench read 2.069 V, with bit 8's up driver now late on the first trial. The kept sizes read 1.996 V at ff_cold and 1.986 V at ff_hot (`signoff sim signoff/rhosa.toml over_range`), with the pins at 0.4 and 1.4 V still at 1.942 V. In the cdac bench bit 9's time constant is 1.78 ns at ss_hot and 1.32 ns at ss_cold (1.83 and 2.63 ns before), with a residue of 0.0026 LSB. The convert bench still gives the eight codes exactly, with a residue of 0.0010 LSB at tt and 0.0005 LSB at ff_cold and a logic-driven stress of 1.859 V and 1.948 V (1.859 V and 1.964 V before). The weights are those of the capacitors alone, because the weight bench drives every bottom plate from a source, and dac_dnl and dac_inl read 0.118 and 0.072 LSB at tt over eight samples, as before. The stress bench lost margin, though: 1.963 V at ff_cold and 1.966 V at ff_hot against 1.949 V and 1.941 V on the DAC before, on xct in the previous-code window. The P plates now fall 0.6 V in 0.2 ns at c5, and the bit switches' gate-drain capacitance pulls the idle boosted gate to -0.073 V. With the NOR stacks left at their old sizes the stress bench read 1.950 V, and with the up drivers left at theirs 1.955 V, but the first of these read 2.030 V and 2.001 V on the rails, so attempt 3 was kept whole.
 
 What is left after attempt 3, at ff_cold, is xp_n of the common-mode switch at 1.996 V. At c6 of the conversion towards code 0, bit 9 on the N side turns its down driver off and its up driver on, and both gates pull its plate down through their gate-drain capacitance before the up driver conducts, so top_n dips 18 mV below -0.088 V. The same effect on bit 8 gives 1.983 V on xp_p at c6 of the conversion towards 1023, and the DAC's up drivers see 1.98 V at c5, with their gates kicked above vdda by en and their plates left at -0.065 V by the bootswitch's turn-off. At ff_hot the worst device is xct in the bootswitch (1.986 V, a pin falling from vdda to 0 V during hold), and the top plates stay within 1.982 V. The DAC cannot give back more than the 2 mV between the settled first trial and the limit. Meeting the row needs a common-mode switch that stands a top plate about 0.1 V beyond either rail, and a bootswitch whose idle gate stays at ground when a pin falls from vdda.
 
