@@ -228,3 +228,19 @@ case, its severity, the fix and the test or run that covers it.
      - make reference, outside CI: the convert bench at tt with each
        reference pin through 2, 50 and 200 ohm; codes exact at all three,
        settling residue 0.0116 LSB at worst (datasheet, References).
+   * - P2
+     - No bench took the inputs beyond full scale. With a pin at a rail the
+       gate pull-down's cascode of the bootswitch saw 2.200 V at ff_cold.
+     - major
+     - A PMOS holds the cascode's lower node at vdd while the gate is
+       boosted (1.633 V at the rails). The over_range bench converts each
+       polarity with the logic's search, with the pins at 0.4 and 1.4 V and
+       at the rails. The DAC drivers were put in step at c5, which took the
+       rails case from 2.152 to 1.996 V in three recorded attempts. The
+       rest is the common-mode switch with a top plate driven about 0.1 V
+       beyond a rail, which the switch as drawn cannot stand.
+     - Own rows stress_over_range (met, 1.942 V) and stress_rails (unmet,
+       1.996 V at ff_cold, on the pending list), both at the fast corners;
+       the datasheet gives 0.4 to 1.4 V as the verified input range (design
+       notes, "Cascode overstress with a pin at a rail" and "DAC drivers in
+       step at c5").

@@ -39,6 +39,8 @@ Every figure below names its source (model, schematic or extracted layout), its 
 
 The references, vcm and the inputs must never be higher than vdda + 0.3 V, during power-up too. A driver PMOS sourced from vrefp and the common-mode switch's PMOS sourced from vcm sit in n-wells on vdda, and a pin above vdda forward-biases them. The power-up run below shows the size of that current.
 
+The input range verified for operation is 0.4 V to 1.4 V on each pin, 0.1 V beyond full scale at either end, with tracking, hold and a whole conversion in both polarities. Over that range the largest voltage across any two terminals of a front-end device is 1.942 V at ff, 1.89 V, hot and cold, against the 1.98 V limit (over_range bench, extracted front end). Beyond full scale the code clips to 1023 when inp is the higher pin and to 0 when inn is. With a pin held at 0 V or at vdda, as a saturated driver ahead of the converter would hold it, the codes are still 1023 and 0, but the front end reaches 1.996 V at ff, 1.89 V, -40 C and 1.986 V at ff, 1.89 V, 125 C, over the 1.98 V limit, on the common-mode switch and on the bootswitch's idle gate. Operation with a pin outside 0.4 to 1.4 V is therefore not verified. The pin rule above is an absolute limit against forward-biased n-wells, and not an operating range.
+
 ## References
 
 Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of about 1.4 mA from vrefp when the MSB is tried, and between trials the pins carry only the charge that the plates need, 9.0 uA from vrefp on average at tt (Power below).
