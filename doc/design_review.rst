@@ -187,12 +187,29 @@ case, its severity, the fix and the test or run that covers it.
      - The park is dropped. The plates keep the last trial code while
        trk_cm ties the top plates to vcm, and reset drives code 0. The
        front-end benches' stimulus follows the same sequence.
-     - Own row stress_logic_sequence at every corner (convert bench, 1.822
-       V at ss_cold); make crossings; the power bench at tt, 9.01 uA from
+     - Own row stress_logic_sequence at every corner (convert bench, 1.948
+       V at ff_cold and 1.802 V at ss_cold in the CI run of commit
+       90ae16d); make crossings; the power bench at tt, 9.01 uA from
        VREFP against 15.96 uA with the park (design notes, "The park
        dropped"). The logic and reset benches check that the plates hold
        the last trial through c15's low half and c0's high half, and code 0
        in reset.
+   * - P2
+     - No bench took the inputs beyond full scale. With a pin at a rail the
+       gate pull-down's cascode of the bootswitch saw 2.200 V at ff_cold.
+     - major
+     - A PMOS holds the cascode's lower node at vdd while the gate is
+       boosted (1.633 V at the rails). The over_range bench converts each
+       polarity with the logic's search, with the pins at 0.4 and 1.4 V and
+       at the rails. The DAC drivers were put in step at c5, which took the
+       rails case from 2.152 to 1.996 V in three recorded attempts. The
+       rest is the common-mode switch with a top plate driven about 0.1 V
+       beyond a rail, which the switch as drawn cannot stand.
+     - Own rows stress_over_range (met, 1.942 V) and stress_rails (unmet,
+       1.996 V at ff_cold, on the pending list), both at the fast corners;
+       the datasheet gives 0.4 to 1.4 V as the verified input range (design
+       notes, "Cascode overstress with a pin at a rail" and "DAC drivers in
+       step at c5").
    * - P3
      - The comparator's offset (sigma 5.77 mV, 3.7 LSB, at tt) moves a real
        part's DC codes by several LSB, while the code rows run on nominal
@@ -218,6 +235,18 @@ case, its severity, the fix and the test or run that covers it.
        which vanishes at DC (design notes, "Model residue at ss_cold").
      - Own row model_residue, at most 0.25 LSB at every corner, convert
        bench; model_agreement stays as the specification defines it.
+   * - P5
+     - The sign-off took 112 min on eight cores and 650 run-minutes, and the
+       landed main 62 min and 307 run-minutes on a faster machine, beside
+       CI's 120 minutes.
+     - major
+     - Faults aimed at the shortest bench their slip moves, the model faults
+       at one nominal model run, solver and start-up cuts (design notes,
+       "Sign-off run time"), and the planted fault no_park retired with the
+       park. Every bench has a budget in the README.
+     - CI on a clean clone of commit 90ae16d: 16.6 min on eight cores and
+       109.0 run-minutes, against 40 min and 320 run-minutes (README, run
+       times).
    * - P6
      - The figures assume ideal references through 2 ohm, and the datasheet
        states no reference impedance, while the DAC draws peaks of 1.39 mA
@@ -228,19 +257,3 @@ case, its severity, the fix and the test or run that covers it.
      - make reference, outside CI: the convert bench at tt with each
        reference pin through 2, 50 and 200 ohm; codes exact at all three,
        settling residue 0.0116 LSB at worst (datasheet, References).
-   * - P2
-     - No bench took the inputs beyond full scale. With a pin at a rail the
-       gate pull-down's cascode of the bootswitch saw 2.200 V at ff_cold.
-     - major
-     - A PMOS holds the cascode's lower node at vdd while the gate is
-       boosted (1.633 V at the rails). The over_range bench converts each
-       polarity with the logic's search, with the pins at 0.4 and 1.4 V and
-       at the rails. The DAC drivers were put in step at c5, which took the
-       rails case from 2.152 to 1.996 V in three recorded attempts. The
-       rest is the common-mode switch with a top plate driven about 0.1 V
-       beyond a rail, which the switch as drawn cannot stand.
-     - Own rows stress_over_range (met, 1.942 V) and stress_rails (unmet,
-       1.996 V at ff_cold, on the pending list), both at the fast corners;
-       the datasheet gives 0.4 to 1.4 V as the verified input range (design
-       notes, "Cascode overstress with a pin at a rail" and "DAC drivers in
-       step at c5").

@@ -27,6 +27,32 @@ foreach bench {stress track convert} {
     }
     puts $figures [join $found \n]
 }
+
+# signoff shortens a long figure line, and the convert deck prints more
+# figures than fit, so its three judged figures are read from the decks' own
+# logs
+set runs build/signoff/rhosa_crossings.sim.stress+track+convert/spec/convert
+set logs [lsort [glob -nocomplain $runs/*/run.log]]
+if {$logs eq {}} {
+    puts $figures "convert: no deck log in $runs"
+    set status 1
+}
+foreach log $logs {
+    set corner [file tail [file dirname $log]]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {error_lsb residue_lsb stress_v} {
+        if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            lappend values $name=$value
+        } else {
+            lappend values "$name missing"
+            set status 1
+        }
+    }
+    puts $figures "convert $corner (deck log): [join $values {, }]"
+}
 close $figures
 puts [exec cat $folder/figures.txt]
 exit $status

@@ -43,7 +43,7 @@ The input range verified for operation is 0.4 V to 1.4 V on each pin, 0.1 V beyo
 
 ## References
 
-Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of about 1.4 mA from vrefp when the MSB is tried, and between trials the pins carry only the charge that the plates need, 9.0 uA from vrefp on average at tt (Power below).
+Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of about 1.4 mA from vrefp when the MSB is tried, and between trials the pins carry only the charge that the plates need, 8.9 uA from vrefp on average at tt (Power below).
 
 An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On commit fbcf914 (extracted front end, other blocks as netlists):
 
@@ -79,39 +79,42 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 |---|---|---|---|---|---|
 | Resolution | | 10 bit | | | |
 | Sample rate | 16 MHz clock | 1 MS/s | | | |
-| SNDR | 1.5 Vppd at 511/1024 of fs, 1024 points, 8 mismatch samples a corner | 59.87 dB | ff_hot, sample 8 (tt 60.37, ss_cold 60.72, ss_hot 60.13, ff_cold 60.54) | model | sign-off |
-| SNDR, typical part | as SNDR, nominal devices | 60.38 dB | tt | model | sign-off |
-| SFDR | as SNDR | 76.46 dB | ss_cold, sample 2 | model | sign-off |
-| THD | as SNDR | -73.98 dBc | ss_cold, sample 2 (at most -75.78 at the other corners) | model | sign-off |
+| SNDR | 1.5 Vppd at 511/1024 of fs, 1024 points, 8 mismatch samples a corner | 59.95 dB | ff_hot, sample 3 (tt 60.33, ss_cold 60.64, ss_hot 60.20, ff_cold 60.56) | model | sign-off |
+| SNDR, typical part | as SNDR, nominal devices | 60.45 dB | tt | model | sign-off |
+| SFDR | as SNDR | 74.97 dB | ss_cold, sample 5 | model | sign-off |
+| THD | as SNDR | -72.68 dBc | ss_cold, sample 8 (at most -75.91 at the other corners) | model | sign-off |
 | SNDR, SFDR, THD | 1.5 Vppd at 63/128 of fs, 128 conversions, whole converter, logic through d_cosim | 61.80 dB, 71.44 dB, -73.45 dBc | tt | extracted | make fft |
 | SNDR, SFDR, THD | as the line above | 61.32 dB, 71.79 dB, -70.98 dBc | tt, nominal devices, noise estimate on | model | make plots |
-| Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.5 dBc | ss_cold (tt -111.1) | extracted | sign-off |
-| Tracking error | full-scale step through 100 ohm a side, 250 ns | 0.0034 LSB | tt | extracted | sign-off |
+| Front-end THD | 1.5 Vppd at 63/128 of fs, 128 held samples | -80.5 dBc | ss_cold (tt -111.4) | extracted | sign-off |
+| Tracking error | full-scale step through 100 ohm a side, 250 ns, from the opposite code's plates | 0.0048 LSB | ss_cold | extracted | sign-off |
 | Code error, eight DC inputs | untrimmed, nominal devices | 0 LSB | every corner | extracted | sign-off |
-| Code error, eight DC inputs, mismatch samples | untrimmed, model noise off, 8 mismatch samples a corner | 8 LSB | ff_hot, sample 7 (tt 7, ss_cold 6, ss_hot 7, ff_cold 6) | model | model bench, commit c31a748 |
-| Settling residue | as above | 0.0047 LSB | ss_hot | extracted | sign-off |
+| Code error, eight DC inputs, mismatch samples | untrimmed, model noise off, 8 mismatch samples a corner | 8 LSB | ff_hot, sample 7 (tt 7, ss_cold 6, ss_hot 7, ff_cold 6) | model | sign-off |
+| Settling residue | as above | 0.0041 LSB | ss_hot | extracted | sign-off |
 | Model against transistors | the eight DC codes, nominal devices, model noise off | 0 LSB | every corner | model and extracted | sign-off |
-| DAC DNL | small-signal bit weights, 8 mismatch samples a corner | 0.123 LSB | ff_cold, sample 6 | schematic | sign-off |
-| DAC INL | as DNL | 0.076 LSB | ff_cold, sample 6 | schematic | sign-off |
+| Model against transistors, comparator input before bit 0 | as above | 0.0085 LSB | ss_hot | model and extracted | sign-off |
+| DAC DNL | small-signal bit weights, 8 mismatch samples a corner | 0.123 LSB | ff_cold and ff_hot, sample 6 | schematic | sign-off |
+| DAC INL | as DNL | 0.076 LSB | ff_hot, sample 6 | schematic | sign-off |
 | Comparator decision time | 0.2 mV differential input, ten decisions a conversion | 3.65 ns | ss_cold | schematic | sign-off |
-| Device stress | any two terminals of a front-end switch device, the design review's cases | 1.963 V | ff_cold | extracted | sign-off |
-| Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.965 V | ff_cold (tt 1.868, ss_cold 1.822, ss_hot 1.767, ff_hot 1.942) | extracted | convert bench, commit 79039df |
-| Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.9 uA | tt | extracted | power bench, commit 79039df |
-| Reference current | into vrefp, as above | 9.0 uA | tt | extracted | power bench, commit 79039df |
+| Device stress | any two terminals of a front-end switch device, the design review's cases | 1.966 V | ff_hot (ff_cold 1.963) | extracted | sign-off |
+| Device stress, logic-driven | any two terminals of a switch device, the convert bench's sequence | 1.948 V | ff_cold (tt 1.859, ss_cold 1.802, ss_hot 1.766, ff_hot 1.942) | extracted | sign-off |
+| Device stress, pins at 0.4 and 1.4 V | as the line above, one conversion each way | 1.942 V | ff_cold and ff_hot | extracted | sign-off |
+| Device stress, pins at the rails | as the line above, pins at 0 V and vdda | 1.996 V, over the 1.98 V limit | ff_cold (ff_hot 1.986) | extracted | sign-off |
+| Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 18.4 uA | tt | extracted | sign-off |
+| Reference current | into vrefp, as above | 8.9 uA | tt | extracted | sign-off |
 
-"Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 808c7d6 on 2026-12-26. Its circuits are those of the earlier sign-off of commit f0a3c26, and its benches run with the faster solver settings and shorter starts of the README's run-time section. The worst model figures, the codes, the stress and the currents read as in that run. The front-end THD moved by 0.05 dB at ss_cold, and the settling residue no longer reads its last conversion at a rounded instant, which gave 0.0056 LSB at ff_cold before. The residue is read 0.1 ns before each comparator edge, and at ss_hot 2 ns before the edge it reads 0.0046 LSB at worst (design notes, "Sign-off run time"). "make fft" is the transistor FFT on the decks of commit 8889bbf, run the same day in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. "make plots" ran the model with the nominal parameters of tt on the same input. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.87 to 61.02 dB, and its ENOB 9.65 to 9.85 bit at 1.5 Vppd. The model line of "make plots" was drawn with the 12-conversion fit of commit 8889bbf.
+"Sign-off" is `signoff run signoff/rhosa.toml` in the CI run of a clean clone of commit 90ae16d on 2026-12-26, with the park dropped, the bootswitch's cascode mended and the DAC drivers put in step at c5. The residue is read 0.1 ns before each comparator edge. "make fft" is the transistor FFT on the decks of commit 8889bbf, run on 2026-12-25 in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. It was made with the plates still parked at c15 and the DAC drivers as they were then, and it was not repeated. "make plots" ran the model with the nominal parameters of tt on the same input, with the 12-conversion fit of commit 8889bbf and the model as it was then. "Extracted" rows hold the drawn front end and the other blocks' netlists, as said above. The model's SNDR over the 40 runs reads 59.95 to 61.05 dB, and its ENOB 9.67 to 9.85 bit at 1.5 Vppd. Its worst THD moved from -73.98 dBc in the sign-off of commit 808c7d6 to -72.68 dBc, both at ss_cold. Of that, the nominal run at ss_cold moved by 0.85 dB when the hold error's odd terms were put on the input's second derivative (design notes, "Odd terms on the second derivative"), and the rest was not split among the other changes.
 
 ## Power and figure of merit
 
-The power bench converts a full-scale sine at 1 MS/s on the whole converter at tt, with the logic as the kit's cells at transistor level, and averages the currents over four conversions (`signoff sim signoff/rhosa.toml power --corner tt` on commit 79039df, extracted front end).
+The power bench converts a full-scale sine at 1 MS/s on the whole converter at tt, with the logic as the kit's cells at transistor level, and averages the currents over four conversions (sign-off run above, extracted front end).
 
 | Supply | Current (uA) | Power (uW) |
 |---|---|---|
-| vdda (comparator, bootswitches, DAC drivers, kit buffers) | 9.1 | 16.4 |
+| vdda (comparator, bootswitches, DAC drivers, kit buffers) | 8.6 | 15.5 |
 | vddd (control logic) | 9.8 | 17.6 |
-| vrefp, delivered against vrefn | 9.0 | 7.2 |
+| vrefp, delivered against vrefn | 8.9 | 7.1 |
 
-A conversion takes 34.0 pJ from the supplies at 1.80 V, and 41.2 pJ with the reference's. With the ENOB of the transistor FFT at tt (9.97 bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is 33.9 fJ per conversion step on the supply power and 41.1 fJ with the reference. That FFT was run with the plates still parked on vrefp at c15, and it was not repeated after the park was dropped. The park took 7.0 uA of the reference current (16.0 uA in the sign-off run of commit 808c7d6), and its removal left the supply current where it was (18.8 uA then). The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
+A conversion takes 33.1 pJ from the supplies at 1.80 V, and 40.2 pJ with the reference's. With the ENOB of the transistor FFT at tt (9.97 bit at 1.5 Vppd, 0.56 dB below full scale), the Walden figure of merit P / (2^ENOB fs) is 33.0 fJ per conversion step on the supply power and 40.0 fJ with the reference. That FFT was run with the plates still parked on vrefp at c15, and it was not repeated after the park was dropped. The park took about 7 uA of the reference current (16.0 uA in the sign-off run of commit 808c7d6, 9.0 uA without it in a power run of commit 79039df), and its removal left the supply current where it was. The logic draws more than the analog part, because its flops are clocked on every edge of the 16 MHz clock.
 
 ## Comparator offset and noise
 
@@ -151,7 +154,7 @@ The whole converter takes about 0.030 mm2 before the top-level wiring, two third
 - **MIM unit capacitors.** The arrays use the kit's cap_mim_m3_1 rather than metal fringe capacitors. The kit gives the MIM capacitor's matching (0.47 %um) and its corner values, so the array's mismatch and its 7.7 to 11.5 pF range are known before layout, and the capacitor is linear. The smallest unit Magic's generator draws is 2 x 2 um, about 9 fF, which sets the array at 9.5 pF a side at tt. That is well above what kT/C needs, and it costs reference charge, but it keeps the MSB mismatch at about 0.07 LSB sigma.
 - **No dummy charge-cancellation switches.** The input is sampled on the bottom plates, and the top plates are released first by a switch whose terminals sit at vcm for every input. The charge it injects is the same for every sample and both sides, so it shows as a common offset and no distortion, and dummy switches would only add load and mismatch.
 - **The top-plate common-mode switch opens before the input switches.** trk_cm falls at the rising edge of c4 and trk_in half a cycle later, both from the logic's own registers, so the order holds at every corner without a delay chain.
-- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The plates keep the previous code until tracking starts, and nothing moves them while the top plates float. The largest voltage across any two terminals of a front-end device is 1.963 V on the stress bench at ff_cold, which runs the design review's cases, and 1.965 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit. `make crossings` read at most 1.973 V at ss, 1.89 V and -40 C with high passives.
+- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The plates keep the previous code until tracking starts, and nothing moves them while the top plates float. The largest voltage across any two terminals of a front-end device is 1.966 V on the stress bench at ff_hot, which runs the design review's cases, and 1.948 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit. `make crossings` read at most 1.974 V at ss, 1.89 V and -40 C with high passives. With an input pin held at a rail the limit is passed (Pins above).
 
 ## Power-up
 
