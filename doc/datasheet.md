@@ -61,10 +61,10 @@ A conversion takes sixteen cycles of the 62.5 ns clock. The input is tracked for
 
 | Cycle | Rising edge | Falling edge |
 |---|---|---|
-| c0 | trk_cm and trk_in rise, dac_en falls, tracking starts; data and valid update | |
+| c0 | trk_cm and trk_in rise, dac_en falls, tracking starts; data and valid update | dac_p and dac_n take the first trial code 1000000000, which the drivers hold back while dac_en is low |
 | c1 to c3 | tracking | |
 | c4 | trk_cm falls, the top plates float: sampling instant | trk_in falls, the bottom plates float |
-| c5 | dac_en rises with the trial code 1000000000 | |
+| c5 | dac_en rises, and the drivers put the first trial code on the plates | |
 | c6 to c15 | clk_cmp fires the comparator for bits 9 down to 0 | the logic takes cmp, keeps or clears the bit, sets the next trial |
 | c15 | | bit 0 is taken; trk_cm rises, and the plates keep the last trial code until c0 |
 | reset | trk_cm high, trk_in and clk_cmp low, dac_en high with code 0 | the first cycle after release is c15 |
