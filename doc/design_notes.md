@@ -249,4 +249,4 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 
 **Result.** In the CI run of a clean clone of commit 808c7d6 the rhosa configuration took 1209 s on eight cores (656 s of rows, 553 s of faults) and CI 20.6 min, and the runs added up to 103.9 minutes, 83.5 for the rows and 20.4 for the faults (README, run times). All 27 rows passed and five of the six faults were caught, as before. The longest run was the no_park fault's convert run at ff_hot, 9.0 min against 3.9 min for the same bench without the fault, and it set the length of the fault phase. Its cause was not looked into.
 
-With the park dropped and its fault retired, the CI run of a clean clone of commit 90ae16d took 16.6 min on eight cores, the rhosa configuration 960 s (766 s of rows, 194 s of faults), and 109.0 run-minutes, about 99 for the rows and 10.0 for the faults, against the budget of 40 min and 320 run-minutes. Several runs passed the budgets set for them before the run, and the README gives them with the budgets raised to cover them.
+With the park dropped and its fault retired, the CI run of a clean clone of commit 90ae16d took 16.6 min on eight cores, the rhosa configuration 960 s (766 s of rows, 194 s of faults), and 109.0 run-minutes, about 99 for the rows and 10.0 for the faults, against the budget of 40 min and 320 run-minutes. Several runs passed the budgets set for them before the run, and the README gives them with the budgets raised to cover them. A second CI run, of commit 8746219, gave every figure again in 16.6 min and 113.3 run-minutes.
