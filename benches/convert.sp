@@ -136,7 +136,7 @@ end
 
 * TOP PLATES AT THE LAST DECISION
 * The comparator's input 1 ns before the tenth edge of each conversion, for
-* the model bench's comparison. The plates have settled by then and the
+* the comparison with the model in convert.tcl. The plates have settled by then and the
 * clock's kickback has not yet begun.
 let top_difference = v(xana.top_p) - v(xana.top_n)
 let conversion = 1

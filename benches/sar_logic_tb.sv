@@ -155,7 +155,8 @@ module sar_logic_tb;
   endfunction
 
   function automatic bit reset_values();
-    return dac_p === 10'h000 && dac_n === 10'h3ff && dac_en === 1'b1 && trk_cm === 1'b1 && trk_in === 1'b0 && valid === 1'b0 &&
+    return dac_p === 10'h000 && dac_n === 10'h3ff && dac_en === 1'b1 && trk_cm === 1'b1 &&
+           trk_in === 1'b0 && valid === 1'b0 &&
            (clk_cmp === 1'b0 || (pulse_may_finish && clk_cmp === 1'b1));
   endfunction
 

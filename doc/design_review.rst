@@ -256,4 +256,4 @@ case, its severity, the fix and the test or run that covers it.
        assume, and what 50 and 200 ohm do.
      - make reference, outside CI: the convert bench at tt with each
        reference pin through 2, 50 and 200 ohm; codes exact at all three,
-       settling residue 0.0116 LSB at worst (datasheet, References).
+       settling residue 0.0052 LSB at worst (datasheet, References).

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root tcl model.tcl]
 set config signoff/crossings/rhosa_crossings.toml
 set folder build/crossings
 file mkdir $folder
@@ -38,20 +39,17 @@ if {$logs eq {}} {
     set status 1
 }
 foreach log $logs {
-    set corner [file tail [file dirname $log]]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set found [model::figures [model::read_file $log]]
     set values {}
     foreach name {error_lsb residue_lsb stress_v} {
-        if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
-            lappend values $name=$value
+        if {[dict exists $found $name]} {
+            lappend values $name=[dict get $found $name]
         } else {
             lappend values "$name missing"
             set status 1
         }
     }
-    puts $figures "convert $corner (deck log): [join $values {, }]"
+    puts $figures "convert [file tail [file dirname $log]] (deck log): [join $values {, }]"
 }
 close $figures
 puts [exec cat $folder/figures.txt]

@@ -27,9 +27,10 @@ set notes {
 set driver_notes {
     {Driver widths follow the bit weight, so the upper bits share one plate}
     {time constant. The lower bits stop at the minimum width and settle faster.}
-    {The PMOS is ten times wider than the NMOS, so that at ff_cold the up plates}
-    {move no slower than the down plates, and with a pin at a rail the first}
-    {trial brings a top plate to its settled value from inside the rails.}
+    {On bits 9 to 6 the PMOS is ten times wider than the NMOS, so that at}
+    {ff_cold the up plates move no slower than the down plates, and with a pin}
+    {at a rail the first trial brings a top plate to its settled value from}
+    {inside the rails.}
     {Each driver turns off through the parallel devices of its NAND or NOR and}
     {on through the series stack, and its sources sit 0.4 to 0.5 V inside the}
     {rails, so a plate breaks before it makes. Bit 9's NAND pull-up is wide and}

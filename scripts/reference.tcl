@@ -3,40 +3,17 @@
 # Runs the convert bench at tt with nominal devices, then reruns its
 # transistor deck with each reference pin fed through OHMS in place of the
 # benches' 2 ohm, as from an on-chip buffer with no decoupling beyond the
-# arrays. Codes, code error, settling residue and the references' largest
+# arrays. The deck runs again at 2 ohm too, so every droop is measured the
+# same way. Codes, code error, settling residue and the references' largest
 # droop go to build/reference/result.md.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root tcl model.tcl]
 set folder build/reference
 set impedances [expr {$argc ? $argv : {50 200}}]
 file delete -force $folder
 file mkdir $folder
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Lines "name = value" of an ngspice log, and of meas, which adds "at= T"
-proc figures {log} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*\S+)?\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
 
 # SIGN-OFF DECK AT 2 OHM
 set status [catch {exec signoff sim signoff/rhosa.toml convert --corner tt --samples 0 -j 1 \
@@ -47,16 +24,18 @@ if {$status || ![file readable $deck]} {
     exit 1
 }
 set init [file normalize $folder/sim/spice]
-set text [read_file $deck]
+set text [model::read_file $deck]
 
 # DROOP
 # The reference nodes against their sources, over the eight conversions
 set droop {
 .control
-let droop_p = v(vrefp_source) - v(vrefp)
-let droop_n = v(vrefn) - v(vrefn_source)
-meas tran droop_p_v max droop_p from=1u
-meas tran droop_n_v max droop_n from=1u
+let sag_p = v(vrefp_source) - v(vrefp)
+let sag_n = v(vrefn) - v(vrefn_source)
+meas tran droop_p max sag_p from=1u
+meas tran droop_n max sag_n from=1u
+echo "droop_p_v = $&droop_p"
+echo "droop_n_v = $&droop_n"
 .endc
 }
 set end [string last "\n.end" $text]
@@ -74,7 +53,7 @@ foreach ohms [concat 2 $impedances] {
         }
     }
     file mkdir $folder/ohms_$ohms
-    write_file $folder/ohms_$ohms/run.sp $variant
+    model::write_file $folder/ohms_$ohms/run.sp $variant
     set started [clock seconds]
     dict set runs $ohms [open "|env SPICE_USERINIT_DIR=$init sh -c {cd $folder/ohms_$ohms && exec ngspice -b -o run.log run.sp} 2>@1" r]
     dict set starts $ohms $started
@@ -91,7 +70,7 @@ foreach ohms [dict keys $runs] {
         continue
     }
     set minutes [format %.1f [expr {([clock seconds] - [dict get $starts $ohms]) / 60.0}]]
-    set found [figures [read_file $folder/ohms_$ohms/run.log]]
+    set found [model::figures [model::read_file $folder/ohms_$ohms/run.log]]
     set codes {}
     for {set conversion 1} {$conversion <= 8} {incr conversion} {
         if {![dict exists $found code$conversion]} {
@@ -111,6 +90,9 @@ foreach ohms [dict keys $runs] {
             lappend values [dict get $found $name]
         }
     }
+    if {"-" in $values} {
+        continue
+    }
     lassign $values error residue droop_p droop_n
     lappend rows [format "| %s | %s | %s | %s | %.1f | %.1f | %s |" $ohms [join $codes {, }] \
         $error $residue [expr {$droop_p * 1e3}] [expr {$droop_n * 1e3}] $minutes]
@@ -120,6 +102,6 @@ set result "Convert bench at tt, nominal devices, references through the resista
 append result "| Ohm a pin | Codes | Code error (LSB) | Residue (LSB) | vrefp droop (mV) | vrefn rise (mV) | Minutes |\n"
 append result "|---|---|---|---|---|---|---|\n"
 append result [join $rows \n]\n
-write_file $folder/result.md $result
+model::write_file $folder/result.md $result
 puts $result
 exit $failed

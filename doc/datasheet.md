@@ -43,17 +43,17 @@ The input range verified for operation is 0.4 V to 1.4 V on each pin, 0.1 V beyo
 
 ## References
 
-Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of about 1.4 mA from vrefp when the MSB is tried, and between trials the pins carry only the charge that the plates need, 8.9 uA from vrefp on average at tt (Power below).
+Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of up to 2.1 mA from vrefp when a trial moves the plates, and otherwise only the charge that the plates need, 8.9 uA from vrefp on average at tt. Both figures are from the power bench of the sign-off run (extracted front end), the peak from a waveform rerun of its deck, which also showed no charge drawn at the trk_cm rise after c15 and all 8.9 pC a conversion drawn while dac_en is high.
 
-An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On commit fbcf914 (extracted front end, other blocks as netlists):
+An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On the circuits of the sign-off run (commit 4ec8cd7, extracted front end, other blocks as netlists):
 
 | Resistance a pin | Codes | Code error | Settling residue | Peak droop of vrefp, rise of vrefn |
 |---|---|---|---|---|
-| 2 ohm | 12, 1011, 150, 873, 300, 723, 450, 573 | 0 LSB | 0.0013 LSB | 3.4 mV, 3.5 mV |
-| 50 ohm | the same | 0 LSB | 0.0013 LSB | 64 mV, 67 mV |
-| 200 ohm | the same | 0 LSB | 0.0116 LSB | 151 mV, 163 mV |
+| 2 ohm | 12, 1011, 150, 873, 300, 723, 450, 573 | 0 LSB | 0.0010 LSB | 4.1 mV, 4.0 mV |
+| 50 ohm | the same | 0 LSB | 0.0010 LSB | 77 mV, 75 mV |
+| 200 ohm | the same | 0 LSB | 0.0052 LSB | 179 mV, 174 mV |
 
-In a waveform rerun of the 200 ohm deck, vrefp fell to 1.15 V at the MSB step and was back within 0.2 mV of 1.3 V 20 ns later. The droop recovers well inside the 62.5 ns before the next comparator edge, so a buffer whose output resistance stays under 50 ohm up to a few hundred MHz leaves the codes as they are. A buffer whose loop is slower than a cycle must hold each trial's charge on a decoupling capacitor instead. By charge alone, an estimate rather than a run, the MSB's 4.8 pF swung through 0.8 V (3.8 pC) moves a 25 nF capacitor by a tenth of an LSB, which does not fit on chip. Only the resistance was simulated, not a buffer's own loop.
+In a waveform rerun of the 200 ohm deck, vrefp fell to 1.12 V at the MSB step and was back within 0.2 mV of 1.3 V 20 ns later. The droop recovers well inside the 62.5 ns before the next comparator edge, so a buffer whose output resistance stays under 50 ohm up to a few hundred MHz leaves the codes as they are. A buffer whose loop is slower than a cycle must hold each trial's charge on a decoupling capacitor instead. By charge alone, an estimate rather than a run, the MSB's 4.8 pF swung through 0.8 V (3.8 pC) moves a 25 nF capacitor by a tenth of an LSB, which does not fit on chip. Only the resistance was simulated, not a buffer's own loop.
 
 ## Timing
 

@@ -215,6 +215,12 @@ The eight codes are exact and agree with the model at all five corners. At ss_co
 
 The stimulus of the front-end benches (scripts/stimulus.tcl) now follows the same sequence, so the previous-code windows of the stress and track benches start from the previous code. It also puts each conversion's code on the drivers at c0's falling edge, hidden until dac_en rises, as the logic does. Before, the code moved with dac_en at c5, and the race between the two 1 ns edges could show the previous code on the plates for a moment. With both changes and the bootswitch's cascode mend (above), the stress bench reads 1.949 V at ff_cold in every window (`signoff sim signoff/rhosa.toml stress --corner ff_cold` on commit 72f6830). The planted fault no_park was retired with the part it tested.
 
+**Bench failures met on the way.**
+- The first logic bench run without the park read 132 failures. Each was the first c0 after a reset release, where the testbench expected the last trial of a conversion that had never run. Reset drives code 0, so the testbench now takes code 0 as the last trial at every assertion.
+- An over_range run right after the bootswitch's layout script had changed stopped with "no such vector" for the boosted gate, because build/layout still held the GDS drawn before the change and `make all` had not been run. After `make all` the same run gave its figures. Why the stale extraction lost that node name was not looked into.
+- The first `make reference` found no droop figure. ngspice's meas prints "name = value at= time", which the figure reader does not take, so the deck now echoes each droop as a plain figure line.
+- The stress and over_range benches first carried the same figure block twice. It is now benches/stress_figures.inc, which both include.
+
 ## Sign-off run time
 
 The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, and the landed main took 62 min and 307 run-minutes on a faster machine. Two things set that length. The faults on the sndr row reran 40 model runs each, a few at a time, after every row had finished, and each deck spent most of its time points at the control edges. The figures below are from `signoff sim` runs of one bench at one corner, or from plain ngspice reruns of the decks it left, on this machine with other runs beside them, so every time is compared with a run of the unchanged deck under the same load.
