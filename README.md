@@ -130,7 +130,7 @@ Run times, one ngspice thread a run, in minutes, from the CI run above (commit 9
 | faults comparator_small_pair_sndr, cdac_extra_unit_sndr | one nominal model run at tt each (sndr_typical) | 0.6 | 1 | 0.8, 0.8 | | | | | 1.6 |
 | fault trial_shift_logic | the logic bench with the trial bit shifted | 0.5 | 0.5 | 0.3 | | | | | 0.3 |
 
-The runs add up to 109.0 minutes, about 99 for the rows (the two drawn blocks' configurations among them, 0.5) and 10.0 for the faults, against the budget of 320 run-minutes. The rhosa configuration took 960 s (766 s for the rows and 194 s for the faults) and the whole of CI 995 s (16.6 min) on eight cores, with an empty HOME, against 40 minutes. These runs passed the budgets set before the run: thd at ff_cold, convert at every corner, power, track at tt and ff_cold, the model's runs at the fast corners (up to 0.9 min at ff_hot), and seven fault runs (inverted_trk_track at four corners, up to 1.6 min, inverted_trk_stress and both model faults). The track runs of inverted_trk_track took up to twice their rows' runs, and the cause was not looked into. The cdac and cmswitch benches are listed in the configuration but no row reads them, so signoff does not run them. A second CI run, on a clean clone of commit 8746219 (changes to the documents and to the gathering of `make crossings` since 90ae16d), gave every figure of the first exactly, in 994 s (16.6 min) and 113.3 run-minutes. By an estimate from these sums, not a run, a machine with two cores would take about 50 minutes for the rows and 5 for the faults at these speeds.
+The runs add up to 109.0 minutes, about 99 for the rows (the two drawn blocks' configurations among them, 0.5) and 10.0 for the faults, against the budget of 320 run-minutes. The rhosa configuration took 960 s (766 s for the rows and 194 s for the faults) and the whole of CI 995 s (16.6 min) on eight cores, with an empty HOME, against 40 minutes. These runs passed the budgets set before the run: thd at ff_cold, convert at every corner, power, track at tt and ff_cold, the model's runs at the fast corners (up to 0.9 min at ff_hot), and seven fault runs (inverted_trk_track at four corners, up to 1.6 min, inverted_trk_stress and both model faults). The track runs of inverted_trk_track took up to twice their rows' runs, and the cause was not looked into. The cdac and cmswitch benches are listed in the configuration but no row reads them, so signoff does not run them. A second CI run, on a clean clone of commit 8746219 (changes to the documents and to the gathering of `make crossings` since 90ae16d), gave every figure of the first exactly, in 994 s (16.6 min) and 113.3 run-minutes. A third, of commit a1efad6 (the stress and over_range benches sharing one figure block, scripts and documents), gave every figure again in 955 s (15.9 min) and 109.8 run-minutes. In it convert ran 5.7 to 5.9 min at tt, ss_cold and ff_cold against its raised budget of 5.5, and stress 2.2 and 2.3 min at ss_cold and ss_hot against 2, so run-to-run spread on a full machine is about a tenth of a run. By an estimate from these sums, not a run, a machine with two cores would take about 50 minutes for the rows and 5 for the faults at these speeds.
 
 Against the CI run of commit 808c7d6 (103.9 run-minutes, 20.6 min), the planted fault no_park left with the park (13.8 run-minutes), the over_range bench came in (1.9), and the convert and model benches grew by 4.4 and 3.1 run-minutes. Both gained a little work (the comparator's input before bit 0, the eight DC inputs on every sample), and how much of the growth is that work and how much is the machine was not measured. The sign-off of commit f0a3c26 had taken 112 min on eight cores and 650 run-minutes on a slower machine, and the landed main 62 min and 307 run-minutes on a faster one, before the faults were aimed at one-corner rows and the solver and start-up changes of the design notes were made. No row, corner, sample count or limit was dropped or eased.
 
