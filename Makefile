@@ -33,7 +33,7 @@ generated: $(GENERATED)
 
 layout: $(LAYOUTS)
 
-layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png
+layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png doc/rhosa_cdac_layout.png
 
 # The gate-level tests read the synthesised netlist and its SPICE, so the
 # test command builds them first on a fresh clone.
@@ -117,6 +117,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 		< /dev/null > $*.log 2>&1
 	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+# The DAC's script sources its parts from layout/cdac
+$(BUILD)/layout/rhosa_cdac.gds: $(wildcard layout/cdac/*.tcl)
 
 # The datasheet's curves from the model bench at tt and the record of
 # make fft; committed, and CI does not redraw them
