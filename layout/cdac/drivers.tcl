@@ -355,15 +355,16 @@ proc driver_bit {bit index x0 size} {
 
     # RISER
     # Centred on the up driver's drains, with a row of cuts on the bus line.
-    # Bit 9 carries the largest plate current, so its riser is 1 um wide.
+    # Bit 9 carries the largest plate current, so its riser is 1 um wide with
+    # three cuts, and bit 8's is 0.7 um with two.
     set riser_x [expr {([tcl::mathfunc::min {*}$drains] + [tcl::mathfunc::max {*}$drains]) / 2.0}]
-    set width [expr {$bit eq "9" ? 1.0 : $bit eq "8" ? 0.6 : 0.4}]
+    set width [expr {$bit eq "9" ? 1.0 : $bit eq "8" ? 0.7 : 0.4}]
     set bus [expr {0.7 + 0.9 * $index}]
     set half [expr {$width / 2.0}]
     driver_rect metal1 [expr {$riser_x - $half}] [expr {$driver_y(strap) - 0.3}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
     driver_rect metal2 [expr {$riser_x - $half}] [expr {$bus - 0.16}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
     driver_rect via1 [expr {$riser_x - $half + 0.03}] [expr {$bus - 0.13}] [expr {$riser_x + $half - 0.03}] [expr {$bus + 0.13}]
-    set driver_riser($bit) [list $riser_x $width]
+    set driver_riser($bit) [list [format %.3f $riser_x] $width]
 
     # SPINES AND INPUT
     driver_vertical $spine_up $driver_y(up_p) $gate_up
