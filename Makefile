@@ -33,7 +33,7 @@ generated: $(GENERATED)
 
 layout: $(LAYOUTS)
 
-layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png
+layout-png: doc/rhosa_cmswitch_layout.png doc/rhosa_bootswitch_layout.png doc/rhosa_comparator_layout.png
 
 # The gate-level tests read the synthesised netlist and its SPICE, so the
 # test command builds them first on a fresh clone.
