@@ -43,7 +43,7 @@ hsense sense sense_p vholdn -1k
 
 .control
 save v(clk) v(xtime.setn) v(xtime.rstn) v(xtime.dinp) v(xtime.dinn) v(vdd)
-save @m.xtime.xinp.msky130_fd_pr__nfet_01v8[id]
+save v(xtime.tail)
 
 * INTEGRATION TIME
 * From the second clock edge to the moment the latch nodes fall 0.1 V below
@@ -62,8 +62,8 @@ meas tran end_at when latch=$&latch_level fall=1 from=$&edge_at
 let integration_ns = (end_at - edge_at) * 1e9
 let middle_at = (edge_at + end_at) / 2
 meas tran hold_v find nodes at=$&middle_at
-meas tran integration_current find @m.xtime.xinp.msky130_fd_pr__nfet_01v8[id] at=$&middle_at
-set integration_current = "$&integration_current"
+meas tran tail_v find v(xtime.tail) at=$&middle_at
+set tail_v = "$&tail_v"
 let bandwidth = 1 / (2 * (end_at - edge_at))
 let bandwidth_mhz = bandwidth / 1e6
 print integration_ns bandwidth_mhz hold_v
@@ -74,37 +74,36 @@ delete all
 * NOISE
 * The integrate-and-dump window passes white noise with an equivalent
 * bandwidth of 1 / (2 T), counted from the 1 kHz bin of a 1024-point record
-* at 1 MS/s. One side's current is analysed first to see the pair and the
-* tail make noise, since the tail drops out of the difference.
+* at 1 MS/s. The tail's noise is common to both sides and drops out of the
+* difference.
 * The held copy must carry the timing copy's pair current to stand for it.
+* Its drains and gates are held where the timing copy's were, so the tail
+* node, the pair's source, must sit within 20 mV of the timing copy's (about
+* a fifth of the pair's current). The extracted cell has no device names, so
+* the pair's own current cannot be read.
 op
-let current_ratio = i(vholdp) / $integration_current
-print i(vholdp) i(vholdn) current_ratio
-set current_ok = "$&current_ratio"
-noise v(sense_p) vinput dec 20 1k $bandwidth 1
-let single_pair = inoise_total.m.xnoise.xinp.msky130_fd_pr__nfet_01v8
-let single_tail = inoise_total.m.xnoise.xtail.msky130_fd_pr__nfet_01v8
-let single_total = inoise_total
-print single_total single_pair single_tail
-let single_ok = (single_pair gt 0) and (single_tail gt 0)
-set single_ok = "$&single_ok"
+let tail_shift = abs(v(xnoise.tail) - $tail_v)
+print i(vholdp) i(vholdn) tail_shift
+set tail_shift = "$&tail_shift"
+
+* The pair's transconductance sets the floor below which its channel noise
+* cannot fall: 4 kT / gm, the pair's 8 kT gamma / gm with gamma at 1/2, at the
+* coldest corner. A total below it means a device of the pair is silent.
+ac lin 1 1k 1k
+let gm = abs(v(sense)) / 1k
+let floor_v = sqrt(4 * 1.380649e-23 * 233.15 / gm * ($bandwidth - 1k))
+print gm floor_v
+set floor_v = "$&floor_v"
 
 noise v(sense) vinput dec 20 1k $bandwidth 1
-foreach device xinp xinn xtail xregp xregn
-  print inoise_total.m.xnoise.{$device}.msky130_fd_pr__nfet_01v8
-end
-foreach device xloadp xloadn xresetp xresetn xresets xresetr
-  print inoise_total.m.xnoise.{$device}.msky130_fd_pr__pfet_01v8
-end
-let pair = sqrt(inoise_total.m.xnoise.xinp.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xnoise.xinn.msky130_fd_pr__nfet_01v8^2)
-let pair_share = (pair / inoise_total)^2
-print pair_share
+let noise_v = inoise_total
+print noise_v
 
-if $current_ok lt 0.8 or $current_ok gt 1.25
-  echo "Error: the held pair carries $current_ok of its integration current"
+if $tail_shift gt 0.02
+  echo "Error: the held pair's source sits $tail_shift V from its integration level"
 else
-if $single_ok eq 0 or pair_share lt 0.5
-  echo "Error: the input pair or the tail makes no noise"
+if noise_v lt $floor_v
+  echo "Error: the input noise lies below the pair's thermal floor"
 else
   let noise_mv = inoise_total * 1000
   print noise_mv
