@@ -206,7 +206,8 @@ case, its severity, the fix and the test or run that covers it.
        rest is the common-mode switch with a top plate driven about 0.1 V
        beyond a rail, which the switch as drawn cannot stand.
      - Own rows stress_over_range (met, 1.942 V) and stress_rails (unmet,
-       1.996 V at ff_cold, on the pending list), both at the fast corners;
+       2.022 V at ff_hot on the drawn core, 1.996 V at ff_cold with the
+       schematic arrays, on the pending list), both at the fast corners;
        the datasheet gives 0.4 to 1.4 V as the verified input range (design
        notes, "Cascode overstress with a pin at a rail" and "DAC drivers in
        step at c5").
@@ -220,7 +221,8 @@ case, its severity, the fix and the test or run that covers it.
        pair gives 4.00 mV of its sigma at tt, the input pair 3.25 mV and the
        loads nothing. An offset calibration is a later mode.
      - Stretch row dc_codes_mismatch, model bench on 8 mismatch samples at
-       every corner: 6 to 8 LSB against 2 LSB, on the pending list with its
+       every corner: 4 to 7 LSB on the drawn core (6 to 8 LSB with the
+       schematic comparator) against 2 LSB, on the pending list with its
        figure; the split in the design notes ("Where the comparator's offset
        comes from"); the datasheet states the offset in LSB.
    * - P4
