@@ -119,7 +119,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 		< /dev/null > $*.log 2>&1
 	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
 
-# The DAC's script sources its parts from layout/cdac
+# Every script sources the shared shapes and vias of layout/common, and the
+# DAC's its driver row from layout/cdac
+$(LAYOUTS): $(wildcard layout/common/*.tcl)
 $(BUILD)/layout/rhosa_cdac.gds: $(wildcard layout/cdac/*.tcl)
 
 # The datasheet's curves from the model bench at tt and the record of

@@ -56,26 +56,7 @@ set jog_top 15.8
 set jog_pitch 0.4
 set stub_top 10.9
 
-# Coordinates in um, 200 internal units to the um
-proc units {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
-        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    square via2 $x $y 0.14
-    square metal3 $x $y 0.2
-}
+source [file join [file dirname [info script]] common geometry.tcl]
 
 # GRID
 set column_x {}
@@ -292,17 +273,11 @@ cdac_drivers
 # A metal3 strap comes down left of the buses and the drivers to the end of
 # the drivers' upper vss rail at x = 0, whose height the drivers' script
 # keeps in driver_y.
-proc via1 {x y} {
-    foreach layer {metal1 metal2} {
-        square $layer $x $y 0.16
-    }
-    square via1 $x $y 0.13
-}
 set vss_y $driver_y(vss_upper)
 set strap_x [expr {$left_x - 0.95}]
 rect metal3 [expr {$strap_x - 0.25}] [expr {$vss_y - 0.2}] [expr {$strap_x + 0.25}] [expr {$bottom_y - 1.0}]
 via2 $strap_x $vss_y
-via1 $strap_x $vss_y
+via1_square $strap_x $vss_y
 rect metal1 [expr {$strap_x - 0.16}] [expr {$vss_y - 0.17}] 0.0 [expr {$vss_y + 0.17}]
 
 # PORTS

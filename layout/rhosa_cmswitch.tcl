@@ -7,25 +7,7 @@ set pmos_row 9.8    ;# centre of the PMOS row; the NMOS row is centred at 0
 set trk_line 5.55
 set trk_b_line 6.25
 
-# Coordinates in um, 200 internal units to the um
-proc units {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
-        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# A via1 with 0.085 um of both metals on every side, centred. A bare via1 box
-# on a 0.23 um source or drain stripe fails via.5a and m2.5.
-proc via {x y} {
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] common geometry.tcl]
 
 # Kit generator, then the instance moved so its centre sits at x y
 proc device {type name x y args} {
@@ -48,7 +30,7 @@ proc side_rect {side layer out1 y1 out2 y2} {
 
 proc side_via {side out y} {
     global pitch
-    via [expr {$side * ($pitch + $out)}] $y
+    via1_square [expr {$side * ($pitch + $out)}] $y
 }
 
 # ONE SIDE
@@ -111,14 +93,14 @@ rect locali -0.875 [expr {$yip + 0.08}] -0.135 [expr {$yip + 0.28}]
 # trk straight up to the NMOS gate, and over trk_b to the PMOS gate
 rect metal1 -0.15 [expr {$yin + 0.505}] 0.15 [expr {$trk_line + 0.15}]
 rect metal1 -0.68 [expr {$yip - 1.29}] 0.145 [expr {$yip - 0.99}]
-via -0.55 [expr {$yip - 1.14}]
-via -0.55 $trk_line
+via1_square -0.55 [expr {$yip - 1.14}]
+via1_square -0.55 $trk_line
 rect metal2 -0.68 [expr {$trk_line - 0.13}] -0.42 [expr {$yip - 1.01}]
 
 # trk_b from drain to drain
-via 0.22 [expr {$yin - 0.155}]
-via 0.22 [expr {$yip + 0.18}]
-via 0.22 $trk_b_line
+via1_square 0.22 [expr {$yin - 0.155}]
+via1_square 0.22 [expr {$yip + 0.18}]
+via1_square 0.22 $trk_b_line
 rect metal2 0.09 [expr {$yin - 0.285}] 0.35 [expr {$yip + 0.31}]
 
 # SHARED LINES

@@ -1,48 +1,13 @@
-# Coordinates in um, 200 internal units to the um
-proc driver_units {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc driver_rect {layer x1 y1 x2 y2} {
-    box values [driver_units [expr {min($x1, $x2)}]] [driver_units [expr {min($y1, $y2)}]] \
-        [driver_units [expr {max($x1, $x2)}]] [driver_units [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# VIAS
-# A via1 with both metals 0.32 um square, for wires and straps
-proc driver_via {x y} {
-    foreach layer {metal1 metal2} {
-        driver_rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
-    driver_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# A via1 on a source or drain stripe, long side vertical, so the pads of
-# neighbouring stripes stay 0.18 um apart
-proc driver_stripe_via {x y} {
-    foreach layer {metal1 metal2} {
-        driver_rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    driver_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc driver_mcon {x y} {
-    driver_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    driver_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    driver_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
 # Metal1 rail from x1 to x2 over a tap strip; kind n is a well tap, kind p a
 # substrate tap
 proc driver_rail {kind y x1 x2} {
     set t1 [expr {$x1 + 0.3}]
     set t2 [expr {$x2 - 0.3}]
-    driver_rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    driver_rect ${kind}sd $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
-    driver_rect ${kind}sc [expr {$t1 + 0.15}] [expr {$y - 0.085}] [expr {$t2 - 0.15}] [expr {$y + 0.085}]
-    driver_rect li $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
-    driver_rect mcon [expr {$t1 + 0.15}] [expr {$y - 0.085}] [expr {$t2 - 0.15}] [expr {$y + 0.085}]
+    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect ${kind}sd $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
+    rect ${kind}sc [expr {$t1 + 0.15}] [expr {$y - 0.085}] [expr {$t2 - 0.15}] [expr {$y + 0.085}]
+    rect li $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
+    rect mcon [expr {$t1 + 0.15}] [expr {$y - 0.085}] [expr {$t2 - 0.15}] [expr {$y + 0.085}]
 }
 
 # DEVICES
@@ -81,7 +46,7 @@ proc driver_mos {type name w nf x top gate} {
     select cell $name
     lassign [box values] llx lly urx ury
     set centre [expr {$top - $w / 2.0}]
-    move to [expr {[driver_units $x] - ($urx - $llx) / 2}] [expr {[driver_units $centre] - ($ury - $lly) / 2}]
+    move to [expr {[units $x] - ($urx - $llx) / 2}] [expr {[units $centre] - ($ury - $lly) / 2}]
     select clear
 
     set driver_dev($name,x) $x
@@ -104,10 +69,10 @@ proc driver_mos {type name w nf x top gate} {
     set first [driver_finger $name 0]
     set last [driver_finger $name [expr {$nf - 1}]]
     if {$nf > 1} {
-        driver_rect poly [expr {$first - 0.075}] [lindex $poly 0] [expr {$last + 0.075}] [lindex $poly 1]
+        rect poly [expr {$first - 0.075}] [lindex $poly 0] [expr {$last + 0.075}] [lindex $poly 1]
     }
     set y $driver_dev($name,gate_y)
-    driver_rect li [expr {$first - 0.165}] [expr {$y - 0.085}] [expr {$last + 0.165}] [expr {$y + 0.085}]
+    rect li [expr {$first - 0.165}] [expr {$y - 0.085}] [expr {$last + 0.165}] [expr {$y + 0.085}]
 }
 
 proc driver_finger {name j} {
@@ -153,7 +118,7 @@ proc driver_extend {name parity y} {
     foreach k [driver_stripes $name $parity] {
         set x [driver_stripe $name $k]
         set from [expr {$y > $driver_dev($name,top) ? $driver_dev($name,top) - 0.1 : $driver_dev($name,bottom) + 0.1}]
-        driver_rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+        rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
     }
 }
 
@@ -169,9 +134,9 @@ proc driver_stub {name parity y} {
         } else {
             set from [expr {$driver_dev($name,bottom) + 0.2}]
         }
-        driver_stripe_via $x $from
-        driver_rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $y
-        driver_stripe_via $x $y
+        via1 $x $from
+        rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $y
+        via1 $x $y
         lappend xs $x
     }
     return $xs
@@ -181,8 +146,8 @@ proc driver_stub {name parity y} {
 proc driver_gate_pin {name y} {
     global driver_dev
     set x [driver_finger $name [expr {$driver_dev($name,nf) - 1}]]
-    driver_rect li [expr {$x - 0.085}] $driver_dev($name,gate_y) [expr {$x + 0.085}] $y
-    driver_mcon $x $y
+    rect li [expr {$x - 0.085}] $driver_dev($name,gate_y) [expr {$x + 0.085}] $y
+    mcon $x $y
     return $x
 }
 
@@ -190,19 +155,19 @@ proc driver_gate_pin {name y} {
 proc driver_gate_exit {name x} {
     global driver_dev
     set y $driver_dev($name,gate_y)
-    driver_rect li [driver_finger $name 0] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    driver_mcon $x $y
-    driver_via $x $y
+    rect li [driver_finger $name 0] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+    via1_square $x $y
     return $y
 }
 
 proc driver_track {y xs} {
-    driver_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.1}] \
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.1}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.1}]
 }
 
 proc driver_vertical {x y1 y2} {
-    driver_rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
 # FLOOR PLAN
@@ -333,9 +298,9 @@ proc driver_bit {bit index x0 size} {
     driver_extend $name 0 [expr {$driver_y(vrefn) + 0.3}]
     set gate_down [driver_gate_exit $name $spine_down]
     set drains [lmap k [driver_stripes $name 1] {driver_stripe $name $k}]
-    driver_rect metal1 [expr {$input - 0.16}] [expr {$driver_y(drain_strap) - 0.175}] \
+    rect metal1 [expr {$input - 0.16}] [expr {$driver_y(drain_strap) - 0.175}] \
         [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] [expr {$driver_y(drain_strap) + 0.175}]
-    driver_via $input $driver_y(drain_strap)
+    via1_square $input $driver_y(drain_strap)
 
     # UP DRIVER
     # Right-aligned on its gate exit; drains to the output strap, sources to vrefp
@@ -346,9 +311,9 @@ proc driver_bit {bit index x0 size} {
     driver_extend $name 0 [expr {$driver_y(vrefp) + 0.3}]
     set gate_up [driver_gate_exit $name $spine_up]
     set drains [lmap k [driver_stripes $name 1] {driver_stripe $name $k}]
-    driver_rect metal1 [expr {$input - 0.16}] [expr {$driver_y(strap) - 0.3}] \
+    rect metal1 [expr {$input - 0.16}] [expr {$driver_y(strap) - 0.3}] \
         [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] [expr {$driver_y(strap) + 0.3}]
-    driver_via $input $driver_y(strap)
+    via1_square $input $driver_y(strap)
 
     # Down driver drains up to the output strap
     driver_vertical $input $driver_y(drain_strap) $driver_y(strap)
@@ -361,25 +326,25 @@ proc driver_bit {bit index x0 size} {
     set width [expr {$bit eq "9" ? 1.0 : $bit eq "8" ? 0.7 : 0.4}]
     set bus [expr {0.7 + 0.9 * $index}]
     set half [expr {$width / 2.0}]
-    driver_rect metal1 [expr {$riser_x - $half}] [expr {$driver_y(strap) - 0.3}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
-    driver_rect metal2 [expr {$riser_x - $half}] [expr {$bus - 0.16}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
-    driver_rect via1 [expr {$riser_x - $half + 0.03}] [expr {$bus - 0.13}] [expr {$riser_x + $half - 0.03}] [expr {$bus + 0.13}]
+    rect metal1 [expr {$riser_x - $half}] [expr {$driver_y(strap) - 0.3}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
+    rect metal2 [expr {$riser_x - $half}] [expr {$bus - 0.16}] [expr {$riser_x + $half}] [expr {$bus + 0.16}]
+    rect via1 [expr {$riser_x - $half + 0.03}] [expr {$bus - 0.13}] [expr {$riser_x + $half - 0.03}] [expr {$bus + 0.13}]
     set driver_riser($bit) [list [format %.3f $riser_x] $width]
 
     # SPINES AND INPUT
     driver_vertical $spine_up $driver_y(up_p) $gate_up
     driver_vertical $spine_down $driver_y(down_p) $gate_down
     foreach net {up_n up_p} {
-        driver_via $spine_up $driver_y($net)
+        via1_square $spine_up $driver_y($net)
     }
     foreach net {down_n down_p} {
-        driver_via $spine_down $driver_y($net)
+        via1_square $spine_down $driver_y($net)
     }
     driver_vertical $input $driver_y(edge) $driver_y(d_n)
-    driver_via $input $driver_y(d_n)
-    driver_via $input $driver_y(d_p)
-    box values [driver_units $input] [driver_units [expr {$driver_y(edge) + 0.1}]] \
-        [driver_units $input] [driver_units [expr {$driver_y(edge) + 0.1}]]
+    via1_square $input $driver_y(d_n)
+    via1_square $input $driver_y(d_p)
+    box values [units $input] [units [expr {$driver_y(edge) + 0.1}]] \
+        [units $input] [units [expr {$driver_y(edge) + 0.1}]]
     label d$bit c metal2
     port make
 
@@ -407,9 +372,9 @@ proc driver_enable {x0} {
     driver_extend drv_en_n 0 $driver_y(vss_lower)
     lappend driver_pins(en_n) [driver_gate_pin drv_en_n $driver_y(en_n)]
     set output [driver_stripe drv_en_n 1]
-    driver_stripe_via $output [expr {$driver_y(logic_n_bottom) + 0.2}]
+    via1 $output [expr {$driver_y(logic_n_bottom) + 0.2}]
     driver_vertical $output [expr {$driver_y(logic_n_bottom) + 0.2}] $driver_y(en_b_p)
-    driver_stripe_via $output $driver_y(en_b_n)
+    via1 $output $driver_y(en_b_n)
     lappend driver_pins(en_b_n) $output
 
     driver_mos pfet_01v8 drv_en_p 1.68 2 $output $driver_y(logic_p_top) top
@@ -418,12 +383,12 @@ proc driver_enable {x0} {
     lappend driver_pins(en_p) [driver_gate_pin drv_en_p $driver_y(en_p)]
 
     driver_vertical $input $driver_y(edge) $driver_y(en_n)
-    driver_via $input $driver_y(en_n)
-    driver_via $input $driver_y(en_p)
+    via1_square $input $driver_y(en_n)
+    via1_square $input $driver_y(en_p)
     lappend driver_pins(en_n) $input
     lappend driver_pins(en_p) $input
-    box values [driver_units $input] [driver_units [expr {$driver_y(edge) + 0.1}]] \
-        [driver_units $input] [driver_units [expr {$driver_y(edge) + 0.1}]]
+    box values [units $input] [units [expr {$driver_y(edge) + 0.1}]] \
+        [units $input] [units [expr {$driver_y(edge) + 0.1}]]
     label en c metal2
     port make
     return [expr {[driver_right drv_en_p] + 0.6}]
@@ -433,15 +398,15 @@ proc driver_enable {x0} {
 proc driver_supply_straps {vdd_x vss_x} {
     global driver_y
     driver_vertical $vdd_x $driver_y(vdd_lower) $driver_y(vdd_upper)
-    driver_via $vdd_x $driver_y(vdd_lower)
-    driver_via $vdd_x $driver_y(vdd_upper)
+    via1_square $vdd_x $driver_y(vdd_lower)
+    via1_square $vdd_x $driver_y(vdd_upper)
     driver_vertical $vss_x $driver_y(vss_lower) $driver_y(vss_upper)
-    driver_via $vss_x $driver_y(vss_lower)
-    driver_via $vss_x $driver_y(vss_upper)
+    via1_square $vss_x $driver_y(vss_lower)
+    via1_square $vss_x $driver_y(vss_upper)
 }
 
 proc driver_label {name layer x y} {
-    box values [driver_units $x] [driver_units $y] [driver_units $x] [driver_units $y]
+    box values [units $x] [units $y] [units $x] [units $y]
     label $name c $layer
     port make
 }
@@ -472,16 +437,16 @@ proc cdac_drivers {} {
     }
 
     # RAILS AND WELLS
-    driver_rect metal1 0 [expr {$driver_y(vrefp) - 0.5}] $end [expr {$driver_y(vrefp) + 0.5}]
-    driver_rect metal1 0 [expr {$driver_y(vrefn) - 0.5}] $end [expr {$driver_y(vrefn) + 0.5}]
+    rect metal1 0 [expr {$driver_y(vrefp) - 0.5}] $end [expr {$driver_y(vrefp) + 0.5}]
+    rect metal1 0 [expr {$driver_y(vrefn) - 0.5}] $end [expr {$driver_y(vrefn) + 0.5}]
     driver_rail n $driver_y(vdd_upper) 0 $end
     driver_rail p $driver_y(vss_upper) 0 $end
     driver_rail p $driver_y(vss_lower) 0 $end
     driver_rail n $driver_y(vdd_lower) 0 $end
     driver_supply_straps 0.4 1.0
     driver_supply_straps [expr {$end - 0.4}] [expr {$end - 1.0}]
-    driver_rect nwell 0 [expr {$driver_y(vdd_upper) - 0.37}] $end [expr {$driver_y(up_top) + 0.6}]
-    driver_rect nwell 0 $driver_y(edge) $end [expr {$driver_y(logic_p_top) + 0.6}]
+    rect nwell 0 [expr {$driver_y(vdd_upper) - 0.37}] $end [expr {$driver_y(up_top) + 0.6}]
+    rect nwell 0 $driver_y(edge) $end [expr {$driver_y(logic_p_top) + 0.6}]
 
     # PORTS
     driver_label vrefp metal1 2.0 $driver_y(vrefp)
