@@ -1,3 +1,6 @@
+# Shapes and vias come from layout/common/geometry.tcl, which the DAC's script
+# sources before this file.
+
 # Metal1 rail from x1 to x2 over a tap strip; kind n is a well tap, kind p a
 # substrate tap
 proc driver_rail {kind y x1 x2} {
