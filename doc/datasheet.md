@@ -45,15 +45,15 @@ The input range verified for operation is 0.4 V to 1.4 V on each pin, 0.1 V beyo
 
 Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of up to 2.1 mA from vrefp when a trial moves the plates, and otherwise only the charge that the plates and their wiring need, 12.6 uA from vrefp on average at tt (power bench of the sign-off run, extracted). The peak and the timing of the charge come from a waveform rerun of the power deck with the DAC arrays still schematic, which showed no charge drawn at the trk_cm rise after c15 and all of it drawn while dac_en is high, and they were not measured again on the drawn arrays.
 
-An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On the circuits of the sign-off run (commit 4ec8cd7, extracted front end, other blocks as netlists):
+An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On commit 7bafe7f, with all four analog blocks extracted (13.7 min, the three reruns side by side):
 
 | Resistance a pin | Codes | Code error | Settling residue | Peak droop of vrefp, rise of vrefn |
 |---|---|---|---|---|
-| 2 ohm | 12, 1011, 150, 873, 300, 723, 450, 573 | 0 LSB | 0.0010 LSB | 4.1 mV, 4.0 mV |
-| 50 ohm | the same | 0 LSB | 0.0010 LSB | 77 mV, 75 mV |
-| 200 ohm | the same | 0 LSB | 0.0052 LSB | 179 mV, 174 mV |
+| 2 ohm | 12, 1011, 150, 873, 300, 723, 450, 573 | 0 LSB | 0.0021 LSB | 4.7 mV, 4.0 mV |
+| 50 ohm | the same | 0 LSB | 0.0019 LSB | 84 mV, 75 mV |
+| 200 ohm | the same | 0 LSB | 0.0110 LSB | 184 mV, 174 mV |
 
-In a waveform rerun of the 200 ohm deck, vrefp fell to 1.12 V at the MSB step and was back within 0.2 mV of 1.3 V 20 ns later. The droop recovers well inside the 62.5 ns before the next comparator edge, so a buffer whose output resistance stays under 50 ohm up to a few hundred MHz leaves the codes as they are. A buffer whose loop is slower than a cycle must hold each trial's charge on a decoupling capacitor instead. By charge alone, an estimate rather than a run, the MSB's 4.8 pF swung through 0.8 V (3.8 pC) moves a 25 nF capacitor by a tenth of an LSB, which does not fit on chip. Only the resistance was simulated, not a buffer's own loop.
+With the schematic arrays the same run read 0.0010, 0.0010 and 0.0052 LSB and a droop of 4.1, 77 and 179 mV (commit 4ec8cd7). In a waveform rerun of the 200 ohm deck with the schematic arrays, vrefp fell to 1.12 V at the MSB step and was back within 0.2 mV of 1.3 V 20 ns later, and that rerun was not repeated on the drawn arrays. The droop recovers well inside the 62.5 ns before the next comparator edge, so a buffer whose output resistance stays under 50 ohm up to a few hundred MHz leaves the codes as they are. A buffer whose loop is slower than a cycle must hold each trial's charge on a decoupling capacitor instead. By charge alone, an estimate rather than a run, the MSB's 4.8 pF swung through 0.8 V (3.8 pC) moves a 25 nF capacitor by a tenth of an LSB, which does not fit on chip. Only the resistance was simulated, not a buffer's own loop.
 
 ## Timing
 
