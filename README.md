@@ -89,7 +89,7 @@ The converter's drawn blocks take 2 x 873.6 + 229.9 + 1,159.7 + 2 x 22,454 = 48,
 | `make fft` | the whole converter on transistors at tt, with the logic through d_cosim, converting 128 points of a 1.5 Vppd sine at 63/128 of fs, split into 8 parallel runs of 16 conversions, each with its own supply ramp, reset release and one discarded conversion | SNDR 61.80 dB, SFDR 71.44 dB, THD -73.45 dBc, ENOB 9.97, the same in two runs: commit 7735581 (20.2 min on eight cores) and the decks of commit 8889bbf (102 min for each of the 8 runs, 813 CPU-minutes in all, sharing the cores at the lowest priority with CI), both on 2026-12-25, with the plates still parked on vrefp at c15 and the DAC drivers before they were put in step; not repeated since; the model's figures for the same input are in the datasheet |
 | `make powerup` | vrefp, vrefn, vcm and the inputs applied before vdda ramps from 0 to 1.71 V over 10 us at tt, and again ramped with vdda (design review R4) | with vdda at 0 V the pins draw 47 mA from vrefp, 0.18 mA from vcm and 0.82 mA from inn; ramped with vdda, 7 uA at most; codes 12 and 1011 right after power-up in both (commit b125f57) |
 | `make convergence` | thd and track at reltol 1e-3, 1e-4 and 1e-5, at tt and ss_cold | thd moves 0.04 dB (tt) and 0.28 dB (ss_cold) from 1e-3 to 1e-5, tracking 0.0005 LSB, so both stay at 1e-3 in CI; stress runs at 1e-4 (design notes) |
-| `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | on commit b90e0f8, with the comparator and the arrays still their netlists, and not rerun on the drawn core: tracking and the eight codes hold at every crossing, and device stress reads at most 1.974 V, on the stress bench at ss, 1.89 V, -40 C with high passives (6.3 min on eight cores with `JOBS=8`, design notes). The run before the park was dropped read 1.987 V on the convert bench at ff, 1.89 V, -40 C with high passives |
+| `make crossings` | stress, track and convert at ss and 1.89 V, ff and 1.71 V, and each process with the other's passives | on commit 43cd88f, with all four analog blocks extracted: tracking (at most 0.0034 LSB) and the eight codes hold at every crossing, and device stress reads at most 1.974 V, on the stress bench at ss, 1.89 V, -40 C with high passives, and 1.968 V on the convert bench there (6.7 min on eight cores with `JOBS=8`). With the comparator and the arrays as netlists (commit b90e0f8) it read the same 1.974 V |
 | `make reference` | the convert bench at tt, then its transistor deck again with each reference pin through 2, 50 and 200 ohm and no decoupling (design review P6) | on commit 7bafe7f, with all four analog blocks extracted, every code exact at all three; settling residue 0.0021, 0.0019 and 0.0110 LSB; peak droop of vrefp 4.7, 84 and 184 mV (13.7 min, the three reruns side by side; datasheet, References). With the schematic arrays (commit 4ec8cd7) it read 0.0010, 0.0010 and 0.0052 LSB and 4.1, 77 and 179 mV |
 | `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | in the flow bench of the sign-off run above, setup slack 0.931 ns (slow corner), hold slack 0.154 ns (fast corner), no route violations, 1.5 min on two threads |
 | `make plots` | the model bench at tt, a ramp through the model, and the record of `make fft`, drawn into doc/ | the datasheet's three curves, drawn on 2026-12-25 from the second FFT record, in 6.5 min while the script still ran all eight model samples at tt; it now runs two |

@@ -154,7 +154,7 @@ The drawn blocks take 48,045 um2, and the whole converter about 0.054 mm2 before
 - **MIM unit capacitors.** The arrays use the kit's cap_mim_m3_1 rather than metal fringe capacitors. The kit gives the MIM capacitor's matching (0.47 %um) and its corner values, so the array's mismatch and its 7.7 to 11.5 pF range are known before layout, and the capacitor is linear. The smallest unit Magic's generator draws is 2 x 2 um, about 9 fF, which sets the array at 9.5 pF a side at tt. That is well above what kT/C needs, and it costs reference charge, but it keeps the MSB mismatch at about 0.07 LSB sigma.
 - **No dummy charge-cancellation switches.** The input is sampled on the bottom plates, and the top plates are released first by a switch whose terminals sit at vcm for every input. The charge it injects is the same for every sample and both sides, so it shows as a common offset and no distortion, and dummy switches would only add load and mismatch.
 - **The top-plate common-mode switch opens before the input switches.** trk_cm falls at the rising edge of c4 and trk_in half a cycle later, both from the logic's own registers, so the order holds at every corner without a delay chain.
-- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The plates keep the previous code until tracking starts, and nothing moves them while the top plates float. The largest voltage across any two terminals of a front-end device is 1.948 V on the stress bench at ff_cold, which runs the design review's cases, and 1.948 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit (extracted). `make crossings` read at most 1.974 V at ss, 1.89 V and -40 C with high passives, with the comparator and the arrays still schematics. With an input pin held at a rail the limit is passed (Pins above).
+- **Every boosted node inside the 1.8 V device ratings.** A classic bootstrap boosts the gate in one step. Here the gate rises to VDD first, which every plate survives, and the boost follows once the plates have reached the input. The plates keep the previous code until tracking starts, and nothing moves them while the top plates float. The largest voltage across any two terminals of a front-end device is 1.948 V on the stress bench at ff_cold, which runs the design review's cases, and 1.948 V on the convert bench, where the logic drives the sequence, against the 1.98 V limit (extracted). `make crossings` read at most 1.974 V at ss, 1.89 V and -40 C with high passives (commit 43cd88f, extracted). With an input pin held at a rail the limit is passed (Pins above).
 
 ## Power-up
 

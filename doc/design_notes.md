@@ -85,7 +85,7 @@ The sigma is over the eight samples, as in the comparator_offset_sigma row. On e
 
 The stretch row dc_codes_mismatch (2 LSB on every sample) is missed by 6 to 8 LSB, and sizing alone cannot reach it. Eight samples at 2 LSB (3.1 mV) need a sigma near 1.2 mV, so the input pair's share must fall from 3.25 to about 0.8 mV and the regeneration pair's from 4.0 to about 0.8 mV. By Pelgrom's law that takes about 16 times the input pair's area and 25 times the regeneration pair's, which multiplies the comparator's input capacitance, its kickback into the top plates and its switching charge by similar factors. An offset calibration of the comparator is the mend, and it is left to a later mode, so the row stands on the pending list with its figure.
 
-**Crossing runs.** `make crossings` ran stress, track and convert with both front-end blocks extracted at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc). The first run, on commit 473982d, found two misses of the specification's 1.98 V. One was mended and the run was repeated on commit 3da7387:
+**Crossing runs.** `make crossings` ran stress, track and convert with both front-end blocks extracted at four corners that the sign-off leaves out: ss at 1.89 V and -40 C with high passives (ss_cold_hv), ff at 1.71 V and 125 C with low passives (ff_hot_lv), ss at 1.71 V and 125 C with low passives (ss_hot_lowrc), and ff at 1.89 V and -40 C with high passives (ff_cold_highrc). The first run, on commit 473982d, found two misses of the specification's 1.98 V. One was mended and the run was repeated on commit 3da7387: Rerun on the drawn core (commit 43cd88f, all four analog blocks extracted), the crossings read at most 1.974 V on the stress bench at ss, 1.89 V, -40 C with high passives and 1.968 V on the convert bench there, every code exact and tracking at most 0.0034 LSB.
 
 | Crossing | stress worst_v (V) | track error (LSB) | convert error (LSB) | convert residue (LSB) | convert stress (V) |
 |---|---|---|---|---|---|
