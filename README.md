@@ -61,13 +61,13 @@ The project's own rows, each judging one case of the design review or one block:
 | comparator_delay (rhosa_comparator configuration) | at most 10 ns | 5.58 ns | ss_cold (tt 3.84, ss_hot 5.07, ff_cold 2.89, ff_hot 2.78) | extracted | 4.42 ns | met |
 | cdac_weight_error (rhosa_cdac configuration) | at most 0.05 LSB | 0.0348 LSB | ff_cold and ff_hot (tt 0.0291, ss_cold and ss_hot 0.0244) | extracted, nominal devices | 0.0152 LSB | met |
 
-The limits of the comparator offset, of the DAC's DNL and INL and of the two new block rows are the project's own, and the reasons for them stand beside the rows in the configurations. In that run the four block configurations gave SIGNOFF PASS, and rhosa gave SIGNOFF OPEN. Of its 30 gating rows 29 passed, and stress_rails, whose three recorded attempts are in the design notes, stands on signoff/pending with its figure. It reads 26 mV higher with the drawn array than it did with the schematic one (design notes, "Bit 0's plate above the rail"). The stretch row dc_codes_mismatch stands there too, because only an offset calibration can reach it. Every planted fault was caught: four in rhosa and two in each block configuration. How each figure moved when the comparator and the arrays were drawn is in the design notes ("The comparator and the DAC arrays drawn").
+The limits of the comparator offset, of the DAC's DNL and INL and of the two new block rows are the project's own, and the reasons for them stand beside the rows in the configurations. In that run the four block configurations gave SIGNOFF PASS, and rhosa gave SIGNOFF OPEN. Of its 30 gating rows 29 passed, and stress_rails, whose three recorded attempts are in the design notes, stands on signoff/pending with its figure. It reads 26 mV higher with the drawn array than it did with the schematic one (design notes, "Bit 0's plate above the rail"). The stretch row dc_codes_mismatch stands there too, because only an offset calibration can reach it. Every planted fault was caught: four in rhosa, two each in the comparator and DAC configurations, and one each in the bootswitch and cmswitch configurations. How each figure moved when the comparator and the arrays were drawn is in the design notes ("The comparator and the DAC arrays drawn").
 
 Beside each transistor run the convert bench prints the model's front-end THD at 63/128 of fs from the hold error fitted at that corner: -79.51 dBc at ss_cold against -79.30 dBc from the thd bench, and -91.09 dBc against -89.05 dBc at ss_hot. At tt, ff_cold and ff_hot the model reads near -99 dBc and the thd bench -103 to -111 dBc, where the solver's own error counts.
 
 ## Drawn blocks
 
-Every analog block is drawn by a short Magic Tcl script under layout/, which places the kit's device generators and wires them with explicit paint commands. The scripts share their shapes and vias from layout/common/geometry.tcl. `make layout` builds the GDS into build/layout, and signoff checks DRC (KLayout and Magic), LVS (netgen) and extracts capacitance. The areas are the bounding boxes that signoff measured in the run above.
+Every analog block is drawn by a short Magic Tcl script under layout/, which places the kit's device generators and wires them with explicit paint commands. The scripts share their shapes and vias from layout/common/geometry.tcl, and the bootswitch and the comparator their device procs from layout/common/devices.tcl. `make layout` builds the GDS into build/layout, and signoff checks DRC (KLayout and Magic), LVS (netgen) and extracts capacitance. The areas are the bounding boxes that signoff measured in the run above.
 
 | Block | Area (um2) | Wiring (fF) | Picture | Planted layout faults |
 |---|---|---|---|---|
