@@ -13,7 +13,7 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration, on commit fef03fd on 2026-12-26, on eight cores. All four analog blocks (rhosa_bootswitch, rhosa_cmswitch, rhosa_cdac and rhosa_comparator) are their extracted layouts (Magic, capacitance only) in every bench of every configuration, and the kit's cells are their SPICE netlists. signoff's own table labels the whole-converter rows "on the schematic" because the kit cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations of the extracted blocks at the same corner and mismatch sample.
+Every figure below comes from `signoff run` on each configuration, on commit fef03fd on 2026-12-26, on eight cores, and the CI run of a clean clone of commit 78151c4 gave every one of them again. All four analog blocks (rhosa_bootswitch, rhosa_cmswitch, rhosa_cdac and rhosa_comparator) are their extracted layouts (Magic, capacitance only) in every bench of every configuration, and the kit's cells are their SPICE netlists. signoff's own table labels the whole-converter rows "on the schematic" because the kit cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations of the extracted blocks at the same corner and mismatch sample.
 
 | Row | Limit | Figure | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -121,27 +121,27 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times, one ngspice thread a run, in minutes, from the sign-off run above (commit fef03fd), with up to eight runs at once on eight cores, as `../shared/tools/run-times` sums them from the run folders. Each is the wall time of its run, which is longer than the same run alone when the machine is full. A bench's figure at a corner is one run, or the sum over the mismatch samples where its rows have them. "Budget before" is the budget of a run on the schematic comparator and arrays, from the CI runs of commits 90ae16d and a1efad6. The drawn core was first run whole in this run, and every transistor bench of the whole converter ran past its budget there, so "Budget now" covers this run with about a tenth to spare. The two new block benches were budgeted from their helpers' first runs (0.1 min).
+Run times, one ngspice thread a run, in minutes, from the CI run of a clean clone of commit 78151c4 on 2026-12-26 (every figure of the results above again, all 371 values the same), with up to eight runs at once on eight cores, as `../shared/tools/run-times` sums them from the run folders. Each is the wall time of its run, which is longer than the same run alone when the machine is full. A bench's figure at a corner is one run, or the sum over the mismatch samples where its rows have them. "Budget before" is the budget of a run on the schematic comparator and arrays, from the CI runs of commits 90ae16d and a1efad6, and the two new block benches were budgeted from their first runs (0.1 min). The drawn core was first run whole in the sign-off run above, on a machine shared with other runs, and "Budget now" covers the CI run with about a tenth to spare.
 
 | Bench | What it runs | Budget before | Budget now | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 6.5 | 13 | 7.3 | 8.3 | 7.0 | 11.6 | 7.4 | 41.6 |
-| convert | whole converter with the logic through d_cosim, eight codes, device stress and the comparator's input before bit 0, then the model's block runs and the model on the same codes | 5.5 | 11 | 9.9 | 9.7 | 8.8 | 10.0 | 8.6 | 47.0 |
-| power | whole converter with the logic as kit cells at transistor level | 7 | 9 | 8.0 | | | | | 8.0 |
-| stress | front end through the cases of the design review, reltol 1e-4 | 2 | 4 | 2.8 | 3.7 | 3.0 | 3.1 | 3.0 | 15.6 |
-| over_range | front end with the pins at 0.4 and 1.4 V and at the rails, one search conversion each way, reltol 1e-4 | 1.5 | 1.5 | | | | 1.1 | 0.9 | 2.0 |
-| track | front end, four full-scale steps | 1 | 1.5 | 1.1 | 0.7 | 1.0 | 1.4 | 1.1 | 5.3 |
-| model | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model and the eight DC inputs; 8 mismatch samples a corner, and the nominal run at tt | 1 | 1.2 | 8.5 | 7.8 | 6.7 | 6.8 | 6.4 | 36.2 |
+| thd | front end, 128 held samples, spectrum post script | 6.5 | 8.5 | 6.0 | 5.6 | 5.3 | 7.7 | 5.7 | 30.3 |
+| convert | whole converter with the logic through d_cosim, eight codes, device stress and the comparator's input before bit 0, then the model's block runs and the model on the same codes | 5.5 | 8.5 | 5.9 | 7.5 | 7.0 | 6.0 | 5.9 | 32.3 |
+| power | whole converter with the logic as kit cells at transistor level | 7 | 8 | 6.9 | | | | | 6.9 |
+| stress | front end through the cases of the design review, reltol 1e-4 | 2 | 3 | 1.8 | 2.4 | 2.1 | 2.2 | 2.0 | 10.5 |
+| over_range | front end with the pins at 0.4 and 1.4 V and at the rails, one search conversion each way, reltol 1e-4 | 1.5 | 1.5 | | | | 1.0 | 0.9 | 1.9 |
+| track | front end, four full-scale steps | 1 | 1 | 0.8 | 0.6 | 0.6 | 0.8 | 0.8 | 3.6 |
+| model | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model and the eight DC inputs; 8 mismatch samples a corner, and the nominal run at tt | 1 | 1 | 6.4 | 6.3 | 5.7 | 6.1 | 5.9 | 30.4 |
 | comparator_offset | offset search, 8 mismatch samples a corner | 0.1 | 0.1 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 4.0 |
-| comparator, comparator_noise, cdac_weights | the comparator and the DAC's bit weights alone, the weights on 8 mismatch samples a corner | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.2 | 0.2 | 0.7 |
-| logic, reset, flow | the RTL and netlist around the model in Icarus, the reset testbench, the OpenROAD flow on two threads | 0.5, 0.1, 3 | 0.5, 0.1, 3 | 0.2, 0.0, 1.5 | | | | | 1.7 |
-| fault inverted_trk_track | track with trk inverted | 2 | 2 | 0.6 | 0.6 | 0.5 | 0.8 | 0.7 | 3.2 |
-| fault inverted_trk_stress | stress at tt with trk inverted (device_stress_typical) | 2.5 | 2.5 | 2.3 | | | | | 2.3 |
+| comparator, comparator_noise, cdac_weights | the comparator and the DAC's bit weights alone, the weights on 8 mismatch samples a corner | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.5 |
+| logic, reset, flow | the RTL and netlist around the model in Icarus, the reset testbench, the OpenROAD flow on two threads | 0.5, 0.1, 3 | 0.5, 0.1, 3 | 0.2, 0.0, 1.4 | | | | | 1.6 |
+| fault inverted_trk_track | track with trk inverted | 2 | 2 | 0.6 | 0.4 | 0.5 | 0.8 | 0.5 | 2.8 |
+| fault inverted_trk_stress | stress at tt with trk inverted (device_stress_typical) | 2.5 | 2.5 | 1.5 | | | | | 1.5 |
 | fault cdac_pattern_swap_sndr | one nominal model run at tt (sndr_typical) | 1 | 1 | 0.6 | | | | | 0.6 |
 | fault trial_shift_logic | the logic bench with the trial bit shifted | 0.5 | 0.5 | 0.2 | | | | | 0.2 |
 | block configurations | bootswitch, cmswitch, comparator (rhosa_comparator configuration) and cdac_bit_weights, with DRC, LVS and extraction of each block and their layout faults | 0.1 a run | 0.1 a run | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 1.0 |
 
-The runs add up to 169.3 minutes, 162.1 for the rows of rhosa, 6.3 for its faults and 1.0 for the four block configurations, against the budget of 320 run-minutes. The rhosa configuration took 1376 s (1230 s for the rows and 144 s for the faults) on eight cores. The four block configurations took 15 to 25 s each with their DRC, LVS and extraction (18 s for rhosa_cdac, whose extraction of 1,156 MIM units takes about 5 s). Against the CI run of commit 90ae16d (109.0 run-minutes, the rhosa configuration in 960 s), the runs grew by 60 run-minutes and the rhosa configuration by 6.9 min. Nearly all of it is in the four benches of the whole front end (thd, convert, model and stress, about 1.6 to 1.9 times their earlier sums). Their time points and iterations did not change: a thd deck at tt rerun with `rusage all` beside the same deck with the schematic arrays took 29,384 against 28,721 time points and 136,025 against 137,763 iterations, and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers (bit 9's up driver is 16 devices), and two 16 us cuts of that deck with the dummy ring's 132 units or the array's wiring capacitors left out ran no faster. By an estimate from these sums, not a run, a machine with two cores would take about 85 minutes for the rows and 4 for the faults at these speeds, inside CI's two hours.
+The runs add up to 128.2 minutes, 122.0 for the rows of rhosa, 5.1 for its faults and 1.0 for the four block configurations, against the budget of 320 run-minutes. The rhosa configuration took 1015 s (920 s for the rows and 94 s for the faults), the four block configurations 6 to 13 s each with their DRC, LVS and extraction, and the whole of CI 1078 s (18.0 min) on eight cores, with an empty HOME, against 40 minutes. These runs passed the budgets set before: thd at ff_cold, convert at every corner, and stress at ss_cold, ss_hot and ff_cold. Against the CI run of commit 90ae16d (109.0 run-minutes, 16.6 min), the runs grew by 19 run-minutes, nearly all in the four benches of the whole front end (thd, convert, model and stress, 1.2 to 1.35 times their earlier sums). Their time points and iterations did not change: a thd deck at tt rerun with `rusage all` beside the same deck with the schematic arrays, both at once, took 29,384 against 28,721 time points and 136,025 against 137,763 iterations, and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers (147 transistors against 112), and two 16 us cuts of that deck with the dummy ring's 132 units or the array's wiring capacitors left out ran no faster. The sign-off run of commit fef03fd that gave the results above took 1376 s and 169.3 run-minutes, on the same machine while waveform reruns and other runs shared it. By an estimate from these sums, not a run, a machine with two cores would take about 65 minutes for the rows and 3 for the faults at these speeds.
 
 ## Layout of the repository
 

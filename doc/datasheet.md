@@ -102,7 +102,7 @@ Worst case over the five corners (tt 1.80 V 27 C; ss 1.71 V at -40 and 125 C wit
 | Supply current | vdda and vddd together, 1 MS/s, full-scale sine at 63/128 of fs, mean of four conversions | 20.4 uA | tt | extracted | sign-off |
 | Reference current | into vrefp, as above | 12.6 uA | tt | extracted | sign-off |
 
-"Sign-off" is `signoff run signoff/rhosa.toml` on commit fef03fd on 2026-12-26, the first run with all four analog blocks drawn and extracted. The residue is read 0.1 ns before each comparator edge. "make fft" is the transistor FFT on the decks of commit 8889bbf, run on 2026-12-25 in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. It was made with the plates still parked at c15, the DAC drivers as they were then and the comparator and the arrays as schematics, and it was not repeated. "make plots" ran the model with the nominal parameters of tt on the same input, with the 12-conversion fit of commit 8889bbf and the model as it was then. The model's SNDR over the 40 runs reads 59.90 to 60.93 dB, and its ENOB 9.66 to 9.83 bit at 1.5 Vppd. How each figure moved when the comparator and the arrays were drawn is in the design notes ("The comparator and the DAC arrays drawn").
+"Sign-off" is `signoff run signoff/rhosa.toml` on commit fef03fd on 2026-12-26, the first run with all four analog blocks drawn and extracted, whose figures the CI run of a clean clone of commit 78151c4 gave again. The residue is read 0.1 ns before each comparator edge. "make fft" is the transistor FFT on the decks of commit 8889bbf, run on 2026-12-25 in 8 runs of 16 conversions (102 min on eight cores, shared at the lowest priority with the sign-off), and it read the same figures as the first record of commit 7735581. Its ENOB is 9.97 bit. It was made with the plates still parked at c15, the DAC drivers as they were then and the comparator and the arrays as schematics, and it was not repeated. "make plots" ran the model with the nominal parameters of tt on the same input, with the 12-conversion fit of commit 8889bbf and the model as it was then. The model's SNDR over the 40 runs reads 59.90 to 60.93 dB, and its ENOB 9.66 to 9.83 bit at 1.5 Vppd. How each figure moved when the comparator and the arrays were drawn is in the design notes ("The comparator and the DAC arrays drawn").
 
 ## Power and figure of merit
 

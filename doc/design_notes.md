@@ -310,5 +310,5 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 
 With the park dropped and its fault retired, the CI run of a clean clone of commit 90ae16d took 16.6 min on eight cores, the rhosa configuration 960 s (766 s of rows, 194 s of faults), and 109.0 run-minutes, about 99 for the rows and 10.0 for the faults, against the budget of 40 min and 320 run-minutes. Several runs passed the budgets set for them before the run, and the README gives them with the budgets raised to cover them. A second CI run, of commit 8746219, gave every figure again in 16.6 min and 113.3 run-minutes.
 
-**The drawn core.** With the comparator and both arrays drawn, the sign-off of commit fef03fd took 1376 s on eight cores for the rhosa configuration (1230 s of rows, 144 s of faults) and 169.3 run-minutes with the four block configurations, against 960 s and 109.0 run-minutes in the CI run of commit 90ae16d. The whole-converter benches thd, convert, model and stress took 1.6 to 1.9 times their earlier sums. A thd deck at tt rerun with `rusage all` beside the same deck on the schematic arrays, both at once, took the same number of time points and iterations (29,384 against 28,721 points, 136,025 against 137,763 iterations), and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers, 147 transistors against 112 in the schematic, and the dummy ring adds 132 MIM units. Two 16 us cuts of that deck, one without the ring's units and one without the array's wiring capacitors, ran no faster than the full extracted deck. Which devices cost the rest was not found. The budget of 40 min and 320 run-minutes holds, and the README's table gives each bench's new budget.
+**The drawn core.** With the comparator and both arrays drawn, the CI run of a clean clone of commit 78151c4 took 1078 s, the rhosa configuration 1015 s (920 s of rows, 94 s of faults), and 128.2 run-minutes, against 16.6 min, 960 s and 109.0 run-minutes in the CI run of commit 90ae16d. The whole-converter benches thd, convert, model and stress took 1.2 to 1.35 times their earlier sums. A thd deck at tt rerun with `rusage all` beside the same deck on the schematic arrays, both at once, took the same number of time points and iterations (29,384 against 28,721 points, 136,025 against 137,763 iterations), and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers, 147 transistors against 112 in the schematic, and the dummy ring adds 132 MIM units. Two 16 us cuts of that deck, one without the ring's units and one without the array's wiring capacitors, ran no faster than the full extracted deck. Which devices cost the rest was not found. The first sign-off of the drawn core (commit fef03fd) took 1376 s and 169.3 run-minutes while waveform reruns shared the machine, and gave the same 371 figures. The budget of 40 min and 320 run-minutes holds, and the README's table gives each bench's new budget.
 
