@@ -221,6 +221,21 @@ proc driver_snap {x} {
     return [expr {ceil($x * 100 - 1e-6) / 100.0}]
 }
 
+# An output driver right-aligned on its gate exit at the spine, its sources
+# extended to the reference rail and its drains joined by a metal1 strap
+# that reaches the input column. Returns the gate exit and the drain stripes.
+proc driver_output {type name w nf spine half top strap strap_half reach vref input} {
+    driver_mos $type $name $w $nf [expr {$spine - 0.35 - $half}] $top bottom
+    driver_extend $name 1 [expr {$strap - $reach}]
+    driver_extend $name 0 [expr {$vref + 0.3}]
+    set gate [driver_gate_exit $name $spine]
+    set drains [lmap k [driver_stripes $name 1] {driver_stripe $name $k}]
+    rect metal1 [expr {$input - 0.16}] [expr {$strap - $strap_half}] \
+        [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] [expr {$strap + $strap_half}]
+    via1_square $input $strap
+    return [list $gate $drains]
+}
+
 # ONE BIT
 # Places the column of one bit from x0 and returns the x where the next
 # column may start. The global pins of en and en_b are added to driver_pins.
@@ -292,31 +307,15 @@ proc driver_bit {bit index x0 size} {
     lappend driver_pins(en_p) [driver_gate_pin drv_nand_enable_p$bit $driver_y(en_p)]
     lappend driver_pins(en_b_p) [driver_gate_pin drv_nor_enable_p$bit $driver_y(en_b_p)]
 
-    # DOWN DRIVER
-    # Right-aligned on its gate exit; drains to a strap above it, sources to vrefn
+    # DOWN AND UP DRIVERS
+    # The down driver's drains go to a strap above it, the up driver's to the
+    # output strap
     lassign [dict get $size down] w nf
-    set name drv_down$bit
-    driver_mos nfet_01v8 $name $w $nf [expr {$spine_down - 0.35 - $down_half}] $driver_y(down_top) bottom
-    driver_extend $name 1 [expr {$driver_y(drain_strap) - 0.025}]
-    driver_extend $name 0 [expr {$driver_y(vrefn) + 0.3}]
-    set gate_down [driver_gate_exit $name $spine_down]
-    set drains [lmap k [driver_stripes $name 1] {driver_stripe $name $k}]
-    rect metal1 [expr {$input - 0.16}] [expr {$driver_y(drain_strap) - 0.175}] \
-        [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] [expr {$driver_y(drain_strap) + 0.175}]
-    via1_square $input $driver_y(drain_strap)
-
-    # UP DRIVER
-    # Right-aligned on its gate exit; drains to the output strap, sources to vrefp
+    lassign [driver_output nfet_01v8 drv_down$bit $w $nf $spine_down $down_half \
+        $driver_y(down_top) $driver_y(drain_strap) 0.175 0.025 $driver_y(vrefn) $input] gate_down
     lassign [dict get $size up] w nf
-    set name drv_up$bit
-    driver_mos pfet_01v8 $name $w $nf [expr {$spine_up - 0.35 - $up_half}] $driver_y(up_top) bottom
-    driver_extend $name 1 [expr {$driver_y(strap) - 0.1}]
-    driver_extend $name 0 [expr {$driver_y(vrefp) + 0.3}]
-    set gate_up [driver_gate_exit $name $spine_up]
-    set drains [lmap k [driver_stripes $name 1] {driver_stripe $name $k}]
-    rect metal1 [expr {$input - 0.16}] [expr {$driver_y(strap) - 0.3}] \
-        [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] [expr {$driver_y(strap) + 0.3}]
-    via1_square $input $driver_y(strap)
+    lassign [driver_output pfet_01v8 drv_up$bit $w $nf $spine_up $up_half \
+        $driver_y(up_top) $driver_y(strap) 0.3 0.1 $driver_y(vrefp) $input] gate_up drains
 
     # Down driver drains up to the output strap
     driver_vertical $input $driver_y(drain_strap) $driver_y(strap)
