@@ -43,7 +43,7 @@ The input range verified for operation is 0.4 V to 1.4 V on each pin, 0.1 V beyo
 
 ## References
 
-Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of up to 2.1 mA from vrefp when a trial moves the plates, and otherwise only the charge that the plates and their wiring need, 12.6 uA from vrefp on average at tt (power bench of the sign-off run, extracted). The peak and the timing of the charge come from a waveform rerun of the power deck with the DAC arrays still schematic, which showed no charge drawn at the trk_cm rise after c15 and all of it drawn while dac_en is high, and they were not measured again on the drawn arrays.
+Every figure in this datasheet assumes references from ideal sources through 2 ohm a pin (vrefp and vrefn) and vcm through 10 ohm, with no decoupling capacitor beyond the arrays themselves. The DAC draws current peaks of up to 2.3 mA from vrefp when a trial moves the plates, and otherwise only the charge that the plates and their wiring need, 12.6 uA from vrefp on average at tt. Both figures are from the power bench of the sign-off run (extracted), the peak from a waveform rerun of its deck (CI run of commit 78151c4), which also showed all 12.6 pC a conversion drawn while dac_en is high and none while the input is tracked.
 
 An on-chip reference buffer can be checked against `make reference`, which reruns the convert bench's transistor deck at tt with each reference pin through a larger resistance and no decoupling. On commit 7bafe7f, with all four analog blocks extracted (13.7 min, the three reruns side by side):
 

@@ -259,9 +259,9 @@ Every figure below compares the sign-off run of commit fef03fd (all four analog 
 | DAC DNL, INL (worst of 40) | 0.123, 0.076 LSB | 0.154, 0.116 LSB | the extracted array places its units in another order, so each sample's draws fall on other bits, and the drawn wiring adds up to 0.035 LSB of systematic bit-weight error (cdac_weight_error, nominal devices); the two parts were not separated. INL keeps 0.034 LSB of margin |
 | Tracking (ss_cold) | 0.0048 LSB | 0.0095 LSB | in a waveform rerun of the ss_cold deck (the worst case, +FS after -FS) the bottom plates are within 1 uV of the input well before the sample, and the top plate is still settling back to vcm through the common-mode switch, 11 uV above 0.9 V 2 ns before the sample, against the 15 uV between the held samples after 250 ns and 2 us; why the drawn core slows that tail was not split further |
 | Settling residue (ss_hot) | 0.0041 LSB | 0.052 LSB | bit 5's plate, whose 145 fF of wiring adds 43 % to its 32 units behind a down driver of the minimum width (0.42 um), still sits 3.5 mV above vrefn at the comparator edge after it has been pulled down, the fifth edge of a conversion on the N side (bit 5's trial) and the sixth on the P side (bit 5 cleared), 0.069 and 0.075 LSB of one side in a waveform rerun of the first conversion. Every other edge reads under 0.009 LSB. The budget's 0.25 LSB holds, and a wider down driver on bit 5 would bring it back |
-| Supply and reference current (tt) | 18.4, 8.9 uA | 20.4, 12.6 uA | the drivers charge the bottom plates' wiring at every trial, 1.1 pF an array besides the wiring that reaches the top plate; not split further |
+| Supply and reference current (tt) | 18.4, 8.9 uA | 20.4, 12.6 uA | the drivers charge the bottom plates' wiring at every trial, 1.1 pF an array besides the wiring that reaches the top plate. A waveform rerun of the power deck at tt shows all 12.6 pC a conversion drawn from vrefp while dac_en is high and none while the input is tracked, with a peak of 2.3 mA (2.1 mA with the schematic arrays); the supply share was not split further |
 | Front-end THD (ss_cold) | -80.5 dBc | -79.3 dBc | the heavier bottom plates; the model's fit reads -79.5 dBc beside it |
-| Device stress, design review's cases | 1.966 V (ff_hot) | 1.948 V (ff_cold) | the worst device is now the trk_b PMOS of the N bootswitch at ff_cold and a delay-stage device of the P bootswitch at ff_hot; why the drawn core moved them was not looked into |
+| Device stress, design review's cases | 1.966 V (ff_hot) | 1.948 V (ff_cold) | the worst device is now the trk_b PMOS of the N bootswitch at ff_cold and a delay-stage device of the P bootswitch at ff_hot. A waveform rerun of the ff_cold deck shows trk_b dipping 58 mV below ground as it starts to rise at 20.25 us, in the reset-assert case, so the PMOS sees 1.948 V from vdda. Why the drawn core moved the worst device there was not looked into |
 | Device stress, pins at the rails | 1.996 V (ff_cold) | 2.022 V (ff_hot) | below, "Bit 0's plate above the rail" |
 | Model SNDR, worst of 40 (typical part) | 59.95 dB (60.45 dB) | 59.90 dB (60.70 dB) | the model's parameters now come from the extracted blocks (comparator noise, DAC weights, the top plate's parasitic with an attenuation of 0.986, offsets); which of them moved it was not split |
 | dc_codes_mismatch | 8 LSB | 7 LSB | follows the smaller offsets of the new draws, since the offset moves every code |
