@@ -5,7 +5,7 @@ The plan was reviewed twice before the first transistors were drawn. The first
 round found R1 to R7, the second round the cases S1 to S4. The landed
 converter was reviewed once more by reading its netlists, benches and logic,
 which found L1 to L6, and the finished specification was reviewed with runs
-of its own, which found P1 to P6. Each finding is listed with its failing
+of its own, which found P1 to P7. Each finding is listed with its failing
 case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -259,3 +259,9 @@ case, its severity, the fix and the test or run that covers it.
      - make reference, outside CI: the convert bench at tt with each
        reference pin through 2, 50 and 200 ohm; codes exact at all three,
        settling residue 0.0052 LSB at worst (datasheet, References).
+   * - P7
+     - The offset table and row gave the sign-off's eight-sample sigma
+       (3.24 mV at tt) as a part's spread.
+     - minor
+     - Datasheet and README give 64 samples at tt.
+     - Offset bench at tt, 64 samples: sigma 5.89 mV, worst 13.93 mV.

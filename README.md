@@ -13,7 +13,7 @@ RHOSA is a 10-bit, 1 MS/s fully differential SAR ADC for the SKY130 process, del
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration, on commit fef03fd on 2026-12-26, on eight cores, and the CI run of a clean clone of commit 78151c4 gave every one of them again. All four analog blocks (rhosa_bootswitch, rhosa_cmswitch, rhosa_cdac and rhosa_comparator) are their extracted layouts (Magic, capacitance only) in every bench of every configuration, and the kit's cells are their SPICE netlists. signoff's own table labels the whole-converter rows "on the schematic" because the kit cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations of the extracted blocks at the same corner and mismatch sample.
+Every figure below comes from `signoff run` on each configuration, on commit fef03fd on 2026-12-26, on eight cores, and the CI run of a clean clone of commit 78151c4 gave every one of them again. The one exception is the comparator offset's mean and sigma, whose row names its own run. All four analog blocks (rhosa_bootswitch, rhosa_cmswitch, rhosa_cdac and rhosa_comparator) are their extracted layouts (Magic, capacitance only) in every bench of every configuration, and the kit's cells are their SPICE netlists. signoff's own table labels the whole-converter rows "on the schematic" because the kit cells are netlists. Worst case over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) where the row has them. Margin is the distance from the limit. The model's rows come from the real-number model, whose parameters each run takes from block simulations of the extracted blocks at the same corner and mismatch sample.
 
 | Row | Limit | Figure | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The project's own rows, each judging one case of the design review or one block:
 | comparator_decision_time (L3) | at most 10 ns | 5.54 ns | ss_cold (tt 3.81, ss_hot 5.03, ff_cold 2.86, ff_hot 2.76) | extracted comparator | 4.46 ns | met |
 | comparator_sense (L3) | 1 | 1 | every corner | extracted comparator | | met |
 | comparator_offset | at most 15 mV | 10.64 mV | ff_hot, sample 3 of 8 | extracted comparator, mismatch | 4.36 mV | met |
-| comparator_offset_mean, comparator_offset_sigma | none | -3.25 mV, 3.24 mV | tt, 8 samples (sigma 2.67 to 4.12 mV over the corners) | extracted comparator, mismatch | | measured |
+| comparator_offset_mean, comparator_offset_sigma | none | -1.08 mV, 5.89 mV | tt, 64 samples, outside CI (`signoff sim signoff/rhosa.toml comparator_offset --corner tt --samples 64`, commit 9f974f9); the sign-off's 8 fixed samples read -3.25 and 3.24 mV (sigma 2.67 to 4.12 mV over the corners), which is not a part's spread | extracted comparator, mismatch | | measured |
 | comparator_noise (an estimate from .noise) | at most 0.5 mV | 0.259 mV | ff_hot (tt 0.197) | extracted comparator | 0.241 mV | met |
 | dac_dnl | at most 0.25 LSB | 0.154 LSB | ff_cold and ff_hot, sample 5 of 8 | extracted array, mismatch | 0.096 LSB | met |
 | dac_inl | at most 0.15 LSB | 0.116 LSB | ff_cold and ff_hot, sample 2 of 8 | extracted array, mismatch | 0.034 LSB | met |

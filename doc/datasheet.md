@@ -118,17 +118,17 @@ A conversion takes 36.7 pJ from the supplies at 1.80 V, and 46.8 pJ with the ref
 
 ## Comparator offset and noise
 
-The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each of 8 fixed mismatch samples a corner, with the DAC's top plates as its load (extracted comparator, sign-off run above). The mean and sigma at tt are those of the comparator_offset_mean and comparator_offset_sigma rows, and those of the other corners were computed from the same runs' offsets. One LSB is 1.5625 mV.
+The comparator's offset comes from its mismatch bench, which searches the input that flips the decision on each mismatch sample, with the DAC's top plates as its load (extracted comparator). The tt row comes from a rerun of that bench on 64 samples outside CI (`signoff sim signoff/rhosa.toml comparator_offset --corner tt --samples 64`, commit 9f974f9). The other corners come from the sign-off's 8 fixed samples a corner (sign-off run above), and their mean and sigma were computed from that run's offsets. One LSB is 1.5625 mV.
 
-| Corner | Mean (mV) | Mean (LSB) | Sigma (mV) | Sigma (LSB) | Worst (mV) | Worst (LSB) |
-|---|---|---|---|---|---|---|
-| tt | -3.25 | -2.08 | 3.24 | 2.08 | -8.07 | -5.16 |
-| ss_cold | -2.47 | -1.58 | 2.67 | 1.71 | -5.96 | -3.81 |
-| ss_hot | -3.54 | -2.26 | 3.46 | 2.21 | -8.81 | -5.64 |
-| ff_cold | -3.02 | -1.93 | 3.12 | 2.00 | -7.44 | -4.76 |
-| ff_hot | -4.22 | -2.70 | 4.12 | 2.64 | -10.64 | -6.81 |
+| Corner | Samples | Mean (mV) | Mean (LSB) | Sigma (mV) | Sigma (LSB) | Worst (mV) | Worst (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 64 | -1.08 | -0.69 | 5.89 | 3.77 | -13.93 | -8.91 |
+| ss_cold | 8 | -2.47 | -1.58 | 2.67 | 1.71 | -5.96 | -3.81 |
+| ss_hot | 8 | -3.54 | -2.26 | 3.46 | 2.21 | -8.81 | -5.64 |
+| ff_cold | 8 | -3.02 | -1.93 | 3.12 | 2.00 | -7.44 | -4.76 |
+| ff_hot | 8 | -4.22 | -2.70 | 4.12 | 2.64 | -10.64 | -6.81 |
 
-The worst is sample 3 at every corner. With nominal devices the drawn comparator's offset is -0.06 mV at tt and -0.10 mV at ff_hot, within the search's 39 uV step (`signoff sim signoff/rhosa.toml comparator_offset --samples 0`), so the mean of the eight samples is their own spread rather than a drawn asymmetry. The offset is common to every code and moves the whole transfer curve, and RHOSA has no offset calibration, so a part's DC codes carry it untrimmed. On the schematic comparator the same bench read a sigma of 4.9 to 6.8 mV over the corners and a worst sample of 11.9 mV (design notes, "Where the comparator's offset comes from", and "The comparator and the DAC arrays drawn").
+Eight samples fix a sigma only to about 27 %, so the rows of the other corners are not the spread of a part's offset. The sign-off's eight samples read a sigma of 3.24 mV at tt, where the 64 read 5.89 mV. Sample 3 is the worst of the eight at every corner, and sample 43 the worst of the 64. The drawn cell draws other numbers for each sample than the schematic did (design notes, "The comparator and the DAC arrays drawn"), and its 5.89 mV at tt is close to the 5.77 mV that the schematic read on its eight, so there is no sign that drawing the cell reduced the spread. At the other corners the schematic read 4.9 to 6.8 mV on its eight samples, and the drawn cell was not run on more there. With nominal devices the drawn comparator's offset is -0.06 mV at tt and -0.10 mV at ff_hot, within the search's 39 uV step (`signoff sim signoff/rhosa.toml comparator_offset --samples 0`), so the mean is the samples' own spread rather than a drawn asymmetry. The offset is common to every code and moves the whole transfer curve, and RHOSA has no offset calibration, so a part's DC codes carry it untrimmed.
 
 The code rows (dc_codes, dc_codes_typical and model_agreement) convert their eight DC inputs on nominal devices, so they show nothing of the offset. The stretch row dc_codes_mismatch converts the same eight inputs in the real-number model on the sndr row's 8 mismatch samples a corner, with each sample's offset, bit weights and hold error, and the model's noise off. Its worst code error is 5 LSB at tt, 4 at ss_cold, 6 at ss_hot, 5 at ff_cold and 7 at ff_hot, against its 2 LSB, and 18 of the 40 runs are more than 2 LSB off (sign-off run above).
 

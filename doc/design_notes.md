@@ -254,7 +254,7 @@ Every figure below compares the sign-off run of commit fef03fd (all four analog 
 | Figure | Schematic comparator and arrays | Drawn and extracted | Cause |
 |---|---|---|---|
 | Comparator decision time at 0.2 mV | 3.65 ns (ss_cold) | 5.54 ns (ss_cold) | 78.7 fF of wiring in the cell, on the mirrored tracks of dinp, dinn, setn and rstn. In a waveform rerun of the block's ss_cold deck every decision is right, setn and rstn fall 0.3 V below vdd 3.4 ns after the clock edge and the outputs settle 5.3 to 5.6 ns after it, so the integration phase takes most of the time. The block's own configuration reads 3.52 ns on the schematic and 5.58 ns extracted at ss_cold |
-| Comparator offset, sigma at tt (worst of 40) | 5.77 mV (11.9 mV) | 3.24 mV (10.6 mV) | each pair is drawn as two halves, each with its own mismatch draw, so every sample draws other numbers; the 8-sample sigma spans 2.7 to 4.1 mV over the corners against 4.9 to 6.8 mV. Whether the kit's mismatch of the w = 0.5 um regeneration halves differs from that of one w = 1 um device was not looked into |
+| Comparator offset, sigma at tt (worst of 40) | 5.77 mV (11.9 mV) | 3.24 mV (10.6 mV) | each pair is drawn as two halves, each with its own mismatch draw, so every sample draws other numbers; the 8-sample sigma spans 2.7 to 4.1 mV over the corners against 4.9 to 6.8 mV. Over 64 samples at tt the drawn cell reads 5.89 mV (worst 13.9 mV), the schematic's spread again (datasheet, "Comparator offset and noise") |
 | Comparator noise (ff_hot) | 0.276 mV | 0.259 mV | the wiring on the integration nodes lengthens the integration from 1.04 to 1.38 ns at ff_hot (1.45 to 1.97 ns at tt), which narrows the noise bandwidth (tt 0.206 to 0.197 mV) |
 | DAC DNL, INL (worst of 40) | 0.123, 0.076 LSB | 0.154, 0.116 LSB | the extracted array places its units in another order, so each sample's draws fall on other bits, and the drawn wiring adds up to 0.035 LSB of systematic bit-weight error (cdac_weight_error, nominal devices); the two parts were not separated. INL keeps 0.034 LSB of margin |
 | Tracking (ss_cold) | 0.0048 LSB | 0.0095 LSB | in a waveform rerun of the ss_cold deck (the worst case, +FS after -FS) the bottom plates are within 1 uV of the input well before the sample, and the top plate is still settling back to vcm through the common-mode switch, 11 uV above 0.9 V 2 ns before the sample, against the 15 uV between the held samples after 250 ns and 2 us; why the drawn core slows that tail was not split further |
