@@ -93,6 +93,7 @@ The converter's drawn blocks take 2 x 873.6 + 229.9 + 1,159.7 + 2 x 22,454 = 48,
 | `make reference` | the convert bench at tt, then its transistor deck again with each reference pin through 2, 50 and 200 ohm and no decoupling (design review P6) | on commit 7bafe7f, with all four analog blocks extracted, every code exact at all three; settling residue 0.0021, 0.0019 and 0.0110 LSB; peak droop of vrefp 4.7, 84 and 184 mV (13.7 min, the three reruns side by side; datasheet, References). With the schematic arrays (commit 4ec8cd7) it read 0.0010, 0.0010 and 0.0052 LSB and 4.1, 77 and 179 mV |
 | `make flow` | the control logic through the kit's OpenROAD flow, as the flow bench does | in the flow bench of the sign-off run above, setup slack 0.931 ns (slow corner), hold slack 0.154 ns (fast corner), no route violations, 1.5 min on two threads |
 | `make plots` | the model bench at tt, a ramp through the model, and the record of `make fft`, drawn into doc/ | the datasheet's three curves, drawn on 2026-12-25 from the second FFT record, in 6.5 min while the script still ran all eight model samples at tt; it now runs two |
+| `signoff sim signoff/rhosa.toml comparator_offset --corner tt --samples 64` | the offset search on 64 mismatch samples at tt, extracted comparator | the tt figures of the comparator_offset_mean and comparator_offset_sigma row and of the datasheet's offset table, on commit 9f974f9 (48 s on eight cores, 6.4 run-minutes) |
 | `make layout-png` | the four layout pictures from the built GDS | committed in doc/, redrawn on commit fef03fd |
 
 ## Usage
@@ -121,27 +122,27 @@ The project is judged by `signoff`, the sign-off tool installed on the machine; 
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints.
 
-Run times, one ngspice thread a run, in minutes, from the CI run of a clean clone of commit 78151c4 on 2026-12-26 (every figure of the results above again, all 371 values the same), with up to eight runs at once on eight cores, as `../shared/tools/run-times` sums them from the run folders. Each is the wall time of its run, which is longer than the same run alone when the machine is full. A bench's figure at a corner is one run, or the sum over the mismatch samples where its rows have them. "Budget before" is the budget of a run on the schematic comparator and arrays, from the CI runs of commits 90ae16d and a1efad6, and the two new block benches were budgeted from their first runs (0.1 min). The drawn core was first run whole in the sign-off run above, on a machine shared with other runs, and "Budget now" covers the CI run with about a tenth to spare.
+Run times, one ngspice thread a run, in minutes, from the CI run of a clean clone of commit 5a72172 on 2026-12-27, with an empty HOME and up to eight runs at once on eight cores, as `../shared/tools/run-times` sums them from the run folders. Each is the wall time of its run, which is longer than the same run alone when the machine is full. A bench's figure at a corner is one run, or the sum over the mismatch samples where its rows have them. The budget is that of one run, set to cover the CI run of commit 78151c4 (last column) with about a tenth to spare, on a faster machine. The worst figure of every row in this run, read from signoff's tables, is the one in the results above.
 
-| Bench | What it runs | Budget before | Budget now | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
+| Bench | What it runs | Budget | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum | Sum on 78151c4 |
 |---|---|---|---|---|---|---|---|---|---|
-| thd | front end, 128 held samples, spectrum post script | 6.5 | 8.5 | 6.0 | 5.6 | 5.3 | 7.7 | 5.7 | 30.3 |
-| convert | whole converter with the logic through d_cosim, eight codes, device stress and the comparator's input before bit 0, then the model's block runs and the model on the same codes | 5.5 | 8.5 | 5.9 | 7.5 | 7.0 | 6.0 | 5.9 | 32.3 |
-| power | whole converter with the logic as kit cells at transistor level | 7 | 8 | 6.9 | | | | | 6.9 |
-| stress | front end through the cases of the design review, reltol 1e-4 | 2 | 3 | 1.8 | 2.4 | 2.1 | 2.2 | 2.0 | 10.5 |
-| over_range | front end with the pins at 0.4 and 1.4 V and at the rails, one search conversion each way, reltol 1e-4 | 1.5 | 1.5 | | | | 1.0 | 0.9 | 1.9 |
-| track | front end, four full-scale steps | 1 | 1 | 0.8 | 0.6 | 0.6 | 0.8 | 0.8 | 3.6 |
-| model | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model and the eight DC inputs; 8 mismatch samples a corner, and the nominal run at tt | 1 | 1 | 6.4 | 6.3 | 5.7 | 6.1 | 5.9 | 30.4 |
-| comparator_offset | offset search, 8 mismatch samples a corner | 0.1 | 0.1 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 4.0 |
-| comparator, comparator_noise, cdac_weights | the comparator and the DAC's bit weights alone, the weights on 8 mismatch samples a corner | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.5 |
-| logic, reset, flow | the RTL and netlist around the model in Icarus, the reset testbench, the OpenROAD flow on two threads | 0.5, 0.1, 3 | 0.5, 0.1, 3 | 0.2, 0.0, 1.4 | | | | | 1.6 |
-| fault inverted_trk_track | track with trk inverted | 2 | 2 | 0.6 | 0.4 | 0.5 | 0.8 | 0.5 | 2.8 |
-| fault inverted_trk_stress | stress at tt with trk inverted (device_stress_typical) | 2.5 | 2.5 | 1.5 | | | | | 1.5 |
-| fault cdac_pattern_swap_sndr | one nominal model run at tt (sndr_typical) | 1 | 1 | 0.6 | | | | | 0.6 |
-| fault trial_shift_logic | the logic bench with the trial bit shifted | 0.5 | 0.5 | 0.2 | | | | | 0.2 |
-| block configurations | bootswitch, cmswitch, comparator (rhosa_comparator configuration) and cdac_bit_weights, with DRC, LVS and extraction of each block and their layout faults | 0.1 a run | 0.1 a run | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 1.0 |
+| thd | front end, 128 held samples, spectrum post script | 8.5 | 11.7 | 11.5 | 10.3 | 16.4 | 11.9 | 61.8 | 30.3 |
+| convert | whole converter with the logic through d_cosim, eight codes, device stress and the comparator's input before bit 0, then the model's block runs and the model on the same codes | 8.5 | 14.7 | 15.7 | 13.8 | 15.1 | 13.6 | 72.9 | 32.3 |
+| power | whole converter with the logic as kit cells at transistor level | 8 | 8.8 | | | | | 8.8 | 6.9 |
+| stress | front end through the cases of the design review, reltol 1e-4 | 3 | 4.5 | 4.8 | 4.3 | 4.8 | 4.6 | 23.0 | 10.5 |
+| over_range | front end with the pins at 0.4 and 1.4 V and at the rails, one search conversion each way, reltol 1e-4 | 1.5 | | | | 2.1 | 1.9 | 4.0 | 1.9 |
+| track | front end, four full-scale steps | 1 | 1.4 | 1.3 | 1.1 | 1.8 | 1.4 | 7.0 | 3.6 |
+| model | DAC weights, comparator offset and noise, the 10-conversion front-end fit, then 1024 points of the model and the eight DC inputs; 8 mismatch samples a corner, and the nominal run at tt | 1 | 12.3 | 11.3 | 10.1 | 11.7 | 10.8 | 56.2 | 30.4 |
+| comparator_offset | offset search, 8 mismatch samples a corner | 0.1 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | 4.0 | 4.0 |
+| comparator, comparator_noise, cdac_weights | the comparator and the DAC's bit weights alone, the weights on 8 mismatch samples a corner | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 | 0.9 | 0.5 |
+| logic, reset, flow | the RTL and netlist around the model in Icarus, the reset testbench, the OpenROAD flow on two threads | 0.5, 0.1, 3 | 0.2, 0.0, 2.0 | | | | | 2.2 | 1.6 |
+| fault inverted_trk_track | track with trk inverted | 2 | 1.0 | 1.0 | 1.0 | 1.2 | 1.1 | 5.3 | 2.8 |
+| fault inverted_trk_stress | stress at tt with trk inverted (device_stress_typical) | 2.5 | 4.0 | | | | | 4.0 | 1.5 |
+| fault cdac_pattern_swap_sndr | one nominal model run at tt (sndr_typical) | 1 | 1.1 | | | | | 1.1 | 0.6 |
+| fault trial_shift_logic | the logic bench with the trial bit shifted | 0.5 | 0.4 | | | | | 0.4 | 0.2 |
+| block configurations | bootswitch, cmswitch, comparator (rhosa_comparator configuration) and cdac_bit_weights, with DRC, LVS and extraction of each block and their layout faults | 0.1 a run | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 | 1.0 |
 
-The runs add up to 128.2 minutes, 122.0 for the rows of rhosa, 5.1 for its faults and 1.0 for the four block configurations, against the budget of 320 run-minutes. The rhosa configuration took 1015 s (920 s for the rows and 94 s for the faults), the four block configurations 6 to 13 s each with their DRC, LVS and extraction, and the whole of CI 1078 s (18.0 min) on eight cores, with an empty HOME, against 40 minutes. These runs passed the budgets set before: thd at ff_cold, convert at every corner, and stress at ss_cold, ss_hot and ff_cold. Against the CI run of commit 90ae16d (109.0 run-minutes, 16.6 min), the runs grew by 19 run-minutes, nearly all in the four benches of the whole front end (thd, convert, model and stress, 1.2 to 1.35 times their earlier sums). Their time points and iterations did not change: a thd deck at tt rerun with `rusage all` beside the same deck with the schematic arrays, both at once, took 29,384 against 28,721 time points and 136,025 against 137,763 iterations, and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers (147 transistors against 112), and two 16 us cuts of that deck with the dummy ring's 132 units or the array's wiring capacitors left out ran no faster. The sign-off run of commit fef03fd that gave the results above took 1376 s and 169.3 run-minutes, on the same machine while waveform reruns and other runs shared it. By an estimate from these sums, not a run, a machine with two cores would take about 65 minutes for the rows and 3 for the faults at these speeds.
+The runs add up to 253.3 minutes, about 241 for the rows of rhosa, 10.8 for its faults and 1.0 for the four block configurations, against the budget of 320 run-minutes. The rhosa configuration took 2063 s (1815 s for the rows and 247 s for the faults), the four block configurations 8 to 19 s each, and the whole of CI 2152 s (35.9 min), against 40 minutes. On the faster machine the CI run of commit 78151c4 took 128.2 run-minutes and 1078 s. These runs went past their budgets: thd, convert, stress, track and model at every corner, over_range at both of its corners, power, and the faults inverted_trk_stress and cdac_pattern_swap_sndr (design notes, "A slower machine"). At this speed a machine with two cores would take about 127 minutes for the whole of CI, past CI's two hours (an estimate from these sums, not a run).
 
 ## Layout of the repository
 

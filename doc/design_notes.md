@@ -254,7 +254,7 @@ Every figure below compares the sign-off run of commit fef03fd (all four analog 
 | Figure | Schematic comparator and arrays | Drawn and extracted | Cause |
 |---|---|---|---|
 | Comparator decision time at 0.2 mV | 3.65 ns (ss_cold) | 5.54 ns (ss_cold) | 78.7 fF of wiring in the cell, on the mirrored tracks of dinp, dinn, setn and rstn. In a waveform rerun of the block's ss_cold deck every decision is right, setn and rstn fall 0.3 V below vdd 3.4 ns after the clock edge and the outputs settle 5.3 to 5.6 ns after it, so the integration phase takes most of the time. The block's own configuration reads 3.52 ns on the schematic and 5.58 ns extracted at ss_cold |
-| Comparator offset, sigma at tt (worst of 40) | 5.77 mV (11.9 mV) | 3.24 mV (10.6 mV) | each pair is drawn as two halves, each with its own mismatch draw, so every sample draws other numbers; the 8-sample sigma spans 2.7 to 4.1 mV over the corners against 4.9 to 6.8 mV. Over 64 samples at tt the drawn cell reads 5.89 mV (worst 13.9 mV), the schematic's spread again (datasheet, "Comparator offset and noise") |
+| Comparator offset, sigma at tt (worst of 40) | 5.77 mV (11.9 mV) | 3.24 mV (10.6 mV) | each pair is drawn as two halves, each with its own mismatch draw, so every sample draws other numbers; the 8-sample sigma spans 2.7 to 4.1 mV over the corners against 4.9 to 6.8 mV. Over 64 samples at tt the drawn cell reads 5.89 mV (worst 13.9 mV), close to the schematic's 5.77 mV (datasheet, "Comparator offset and noise") |
 | Comparator noise (ff_hot) | 0.276 mV | 0.259 mV | the wiring on the integration nodes lengthens the integration from 1.04 to 1.38 ns at ff_hot (1.45 to 1.97 ns at tt), which narrows the noise bandwidth (tt 0.206 to 0.197 mV) |
 | DAC DNL, INL (worst of 40) | 0.123, 0.076 LSB | 0.154, 0.116 LSB | the extracted array places its units in another order, so each sample's draws fall on other bits, and the drawn wiring adds up to 0.035 LSB of systematic bit-weight error (cdac_weight_error, nominal devices); the two parts were not separated. INL keeps 0.034 LSB of margin |
 | Tracking (ss_cold) | 0.0048 LSB | 0.0095 LSB | in a waveform rerun of the ss_cold deck (the worst case, +FS after -FS) the bottom plates are within 1 uV of the input well before the sample, and the top plate is still settling back to vcm through the common-mode switch, 11 uV above 0.9 V 2 ns before the sample, against the 15 uV between the held samples after 250 ns and 2 us; why the drawn core slows that tail was not split further |
@@ -311,4 +311,6 @@ The sign-off of commit f0a3c26 took 112 min on eight cores and 650 run-minutes, 
 With the park dropped and its fault retired, the CI run of a clean clone of commit 90ae16d took 16.6 min on eight cores, the rhosa configuration 960 s (766 s of rows, 194 s of faults), and 109.0 run-minutes, about 99 for the rows and 10.0 for the faults, against the budget of 40 min and 320 run-minutes. Several runs passed the budgets set for them before the run, and the README gives them with the budgets raised to cover them. A second CI run, of commit 8746219, gave every figure again in 16.6 min and 113.3 run-minutes.
 
 **The drawn core.** With the comparator and both arrays drawn, the CI run of a clean clone of commit 78151c4 took 1078 s, the rhosa configuration 1015 s (920 s of rows, 94 s of faults), and 128.2 run-minutes, against 16.6 min, 960 s and 109.0 run-minutes in the CI run of commit 90ae16d. The whole-converter benches thd, convert, model and stress took 1.2 to 1.35 times their earlier sums. A thd deck at tt rerun with `rusage all` beside the same deck on the schematic arrays, both at once, took the same number of time points and iterations (29,384 against 28,721 points, 136,025 against 137,763 iterations), and 386 against 254 s of device evaluation. The extracted arrays hold each wide driver as its drawn fingers, 147 transistors against 112 in the schematic, and the dummy ring adds 132 MIM units. Two 16 us cuts of that deck, one without the ring's units and one without the array's wiring capacitors, ran no faster than the full extracted deck. Which devices cost the rest was not found. The first sign-off of the drawn core (commit fef03fd) took 1376 s and 169.3 run-minutes while waveform reruns shared the machine, and gave the same 371 figures. The budget of 40 min and 320 run-minutes holds, and the README's table gives each bench's new budget.
+
+**A slower machine.** The CI run of a clean clone of commit 5a72172 gave the worst figure of every row again, but took 2152 s and 253.3 run-minutes against 1078 s and 128.2 run-minutes for commit 78151c4, and most runs of the whole front end went past their budgets in the README. Those runs took 1.3 (power) to 2.3 times (convert) their earlier sums, while the offset search and the block benches kept their times. The track deck at tt alone, with nothing else running, took 1.2 min, against 0.8 min for the same deck on the earlier machine with eight runs at once. The cause is the machine, since the benches and the core did not change, and no run was cut. The totals still hold 40 min and 320 run-minutes, but at this speed two cores would need about 127 minutes for CI, so the whole-front-end benches need shorter decks or fewer runs before CI can count on a two-core machine.
 
